@@ -1,4 +1,4 @@
-errcap integrator loop gain and start-up, row 0 of a full column
+errcap integrator loop gain while integrating and in reset, and start-up, row 0 of a full column
 .include $ROOT/benches/electrode.sp
 .include $ROOT/build/xschem/integrator.spice
 .include $ROOT/build/xschem/gain_trim.spice
@@ -14,10 +14,11 @@ vauxiliary vaux_source 0 0.6
 raux vaux_source vaux 50
 vexcitation exc_source 0 0
 rexc exc_source exc 50
-vrst_row rst_row_pin 0 dc 0 pwl(0 0 100n {vdd})
-vrst_row_b rst_row_b_pin 0 dc {vdd} pwl(0 0 1 0)
-vcon con_pin 0 dc {vdd} pwl(0 0 1 0)
-vcon_b con_b_pin 0 dc 0 pwl(0 0 100n {vdd})
+.param resetting=0
+vrst_row rst_row_pin 0 dc {resetting * vdd} pwl(0 0 100n {vdd})
+vrst_row_b rst_row_b_pin 0 dc {(1 - resetting) * vdd} pwl(0 0 1 0)
+vcon con_pin 0 dc {(1 - resetting) * vdd} pwl(0 0 1 0)
+vcon_b con_b_pin 0 dc {resetting * vdd} pwl(0 0 100n {vdd})
 rrst_row rst_row_pin rst_row 1k
 rrst_row_b rst_row_b_pin rst_row_b 1k
 rcon con_pin con 1k
@@ -29,13 +30,16 @@ rlow low 0 1k
 
 xbias ibias vref vbp vcn vcp vbpix vfb vdd 0 bias
 
-* row 0 from its leaves, with the probe between the amplifier and its feedback network
+* row 0 from its leaves, with one probe between the amplifier and its feedback network and one
+* between the amplifier and its reset gate
 xel0 exc in electrode csol={csol}
-xintegrator in col rst_row rst_row_b sel sel_b vcn vcp vbpix vdd 0 integrator
+xintegrator in col rst_row rst_row_b sel sel_b vcn vcp vbpix vdd 0 reset_side integrator
 xgain in fb feedback con con_b high high high high low low low low rst_row rst_row_b vfb vdd 0 gain_trim
 xoffset in low low low low high high high high rst_row vaux 0 offset_trim
-vprobe feedback col dc 0 ac 1
+vprobe feedback col dc 0 ac 0
 iprobe 0 feedback dc 0 ac 0
+vprobe_reset reset_side col dc 0 ac 0
+iprobe_reset 0 reset_side dc 0 ac 0
 * the input and the pfet gate hold what reset and the signal left; 1 GH paths set that operating
 * point (col a level above the trip point) and are open at every frequency of the loop gain
 .param level=0.4
@@ -176,9 +180,15 @@ cbuffer bufin 0 20f
 set num_threads=1
 let pm_worst = 180
 let crossover_worst = 0
+let lf_gain_worst = 1000
+
+* integrating: the worse of both column levels and both ends of the Csol range
+foreach csol_value 10f 150f
 foreach col_level 0.2 0.65
+alterparam csol = $csol_value
 alterparam level = $col_level
 reset
+alter vprobe ac = 1
 ac dec 40 10k 10g
 let voltage_loop = -v(col)/v(feedback)
 set first = $curplot
@@ -192,6 +202,7 @@ let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac crossover when loop_db=0
 meas ac phase_at_crossover find loop_phase when loop_db=0
+meas ac gain_100k find loop_db at=100k
 let pm = 180 + phase_at_crossover
 if pm < pm_worst
   let pm_worst = pm
@@ -199,16 +210,50 @@ end
 if crossover > crossover_worst
   let crossover_worst = crossover
 end
-alter vprobe ac = 1
+if gain_100k < lf_gain_worst
+  let lf_gain_worst = gain_100k
+end
 alter iprobe ac = 0
 end
+end
+set integrate_pm = "$&pm_worst"
+
+* reset: in tied to col through the reset gate, fb to vfb, the pfet gate to vbpix
+alterparam csol = 10f
+alterparam level = 0
+alterparam resetting = 1
+reset
+alter vprobe_reset ac = 1
+ac dec 40 10k 10g
+let voltage_loop = -v(col)/v(reset_side)
+set first = $curplot
+alter vprobe_reset ac = 0
+alter iprobe_reset ac = 1
+ac dec 40 10k 10g
+let through = i(vprobe_reset)
+let forward = {$first}.voltage_loop
+let loop = (forward*through + through - 1)/(forward*(1 - through) + 2 - through)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac reset_crossover when loop_db=0
+meas ac reset_phase find loop_phase when loop_db=0
+let reset_pm = 180 + reset_phase
+alter iprobe_reset ac = 0
+if reset_pm < pm_worst
+  let pm_worst = reset_pm
+end
+
 echo "pm_deg = $&pm_worst"
+echo "integrate_pm_deg = $integrate_pm"
+echo "reset_pm_deg = $&reset_pm"
 let crossover_mhz = crossover_worst/1e6
 echo "crossover_mhz = $&crossover_mhz"
+let reset_crossover_mhz = reset_crossover/1e6
+echo "reset_crossover_mhz = $&reset_crossover_mhz"
+echo "lf_loop_gain_db = $&lf_gain_worst"
 
 * start-up: the supply ramps in 100 ns with row 0 in reset, which ties in to col, so the
 * operating-point path carries no level
-alterparam level = 0
 reset
 tran 1n 2u
 meas tran final find v(col) at=1.99u

@@ -43,12 +43,12 @@ C {lab_pin.sym} 20 230 0 1 {name=l18 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} -20 200 0 0 {name=l19 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {2.5 uA for the ncascode gate} 130 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MN5 L=3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=MN5 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l21 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 620 230 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l23 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 620 200 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {narrow diode puts vcn a Vdsat above the cascode's Vgs} 730 180 0 0 0.2 0.2 {}
+T {narrow lvt diode, the cascode's type: vcn near 1 V, about 0.25 V above the cascode's Vgs at every corner} 730 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MN6 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l25 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1220 230 0 1 {name=l26 sig_type=std_logic lab=vss}
