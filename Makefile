@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES) pixel_core))
 
 SETUP := build/.python
 
-.PHONY: all netlists sim trim test review results clean
+.PHONY: all netlists layout sim trim test review crossings mismatch results clean
 
 all: netlists
 
@@ -37,6 +37,13 @@ build/xschem/pixel_core.spice: spice/pixel_core.sp build/xschem/integrator.spice
 	$(PYTHON) scripts/flatten_cell.py $^ > $@.tmp
 	mv $@.tmp $@
 
+# the drawn pixel core, from its Magic script
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/pixel_core.tcl > build/layout/magic.log 2>&1
+	@grep 'drc errors' build/layout/magic.log
+
 sim: $(SETUP) netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
@@ -48,7 +55,15 @@ test: $(SETUP) netlists
 
 # design-review runs at the three corners, written to doc/review_results.rst
 review: $(SETUP) netlists
-	$(PYTHON) scripts/review.py
+	$(PYTHON) scripts/review.py review
+
+# the mismatch bench over twelve samples of another draw, written to doc/mismatch.rst
+mismatch: $(SETUP) netlists
+	$(PYTHON) scripts/mismatch.py 12 2
+
+# each block's shortest bench and the trim at the crossings of the ranges, written to doc/crossings.rst
+crossings: $(SETUP) netlists
+	$(PYTHON) scripts/review.py crossings
 
 # README results table from the last signoff run
 results:

@@ -1,6 +1,12 @@
 * supplies, bias and references from the tester
 vvdd vdd 0 dc {vdd} pwl(0 0 2n {vdd})
-ibias vdd ibias 20u
+
+* meters for each block's share of the supply current
+vcolumn_supply vdd vdd_column 0
+vread_supply vdd vdd_read 0
+vbuffer_supply vdd vdd_buffer 0
+vbias_supply vdd vdd_bias 0
+ibias vdd_bias ibias 20u
 vreference vref_source 0 0.35
 rref vref_source vref 100
 vauxiliary vaux_source 0 0.6

@@ -39,10 +39,10 @@ inner nets of instance x named x_net as an extraction would name them.
      - contents
      - ports
    * - integrator
-     - class-AB inverter: nfet_01v8_lvt input driven from ``in``, pfet_01v8 input whose gate ``gp`` is coupled to ``in`` by a 24 U MIM and set to vbpix during reset; nfet and pfet cascodes with drains on col; reset transmission gate from in to col; row-select switches tie the cascode gates to vcn and vcp when selected and to vss and vdd when idle
-     - in, col, rst_row, rst_row_b, sel, sel_b, vcn, vcp, vbpix, vdd, vss
+     - class-AB inverter: nfet_01v8_lvt input driven from ``in``, pfet_01v8 input whose gate ``gp`` is coupled to ``in`` by a 24 U MIM and set to vbpix during reset; nfet_01v8_lvt and pfet_01v8 cascodes (L 0.5) with drains on col; reset transmission gate from in to rs, which pixel_core ties to col, so that a bench can break the reset loop; row-select switches tie the cascode gates to vcn and vcp when selected and to vss and vdd when idle
+     - in, col, rst_row, rst_row_b, sel, sel_b, vcn, vcp, vbpix, vdd, vss, rs
    * - gain_trim
-     - Cf0 (two MIMs of 3.17 um, about 44 fF) from in to the pixel node fb; four units from in to fb or vss (LSB of two U in series, then 1, 2 and 4 U); the connect gate from fb to col (con); the reset gate from fb to vfb (rst_row)
+     - Cf0 (two MIMs of 3.21 um, about 45 fF) from in to the pixel node fb; four units from in to fb or vss, built from a gain unit Ug of 1.33 um (LSB of two Ug in series, then 1, 2 and 4 Ug); the connect gate from fb to col (con); the reset gate from fb to vfb (rst_row)
      - in, fb, col, con, con_b, g[3:0], g_b[3:0], rst_row, rst_row_b, vfb, vdd, vss
    * - offset_trim
      - four binary units on in (LSB of two U in series, then 1, 2 and 4 U), each plate with an nfet switch to vaux (up) and one to vss (dn)
@@ -54,16 +54,16 @@ inner nets of instance x named x_net as an extraction would name them.
      - buffered gain code and non-overlapping offset plate phases up = inj and o, dn = not up
      - g_in[3:0], o_in[3:0], inj, g[3:0], g_b[3:0], up[3:0], dn[3:0], vdd, vss
    * - follower
-     - nfet_01v8_lvt W 40 L 1 from col to fol in an isolated p-well with its body on fol, and its 20 uA nfet_01v8 sink mirrored from the bias diode
+     - nfet_01v8_lvt W 40 L 1 from col to fol in an isolated p-well with its body on fol, and its 20 uA nfet_01v8 sink mirrored from the bias diode through an RC filter (vbf); a 300 fF MIM on fol band-limits the noise that reaches the holds
      - col, fol, vbn, vdd, vss
    * - sample_hold
      - sampling transmission gate, 100 fF hold MIM to vss, read transmission gate to the buffer input, its own phase inverters
      - fol, bufin, smp, rd, vdd, vss
    * - buffer
-     - unity-gain two-stage Miller amplifier: pfet input pair with its n-well on the pair's sources folded into a cascoded nfet mirror on triode degeneration, nfet_01v8_lvt second stage, MIM Miller capacitor with an lvt triode MOS in series; precharge of the input, the output and the first-stage output to vpre before each read
+     - unity-gain two-stage Miller amplifier: pfet input pair with its n-well on the pair's sources folded into a cascoded nfet mirror on triode degeneration, class-AB second stage (nfet_01v8_lvt, and a pfet whose gate is coupled to the first-stage output by a MIM and reset to vbp during precharge), MIM Miller capacitor with an lvt triode MOS in series; precharge of the input, the output and the first-stage output to vpre before each read
      - bufin, out, pre, vpre, vbp, vdd, vss
    * - bias
-     - nfet diode for the bench current (vbn), pfet diode (vbp), cascode gate voltages vcn and vcp, the pixel pfet bias vbpix (a replica of the pixel input pfet at 1/22 of its width), and vfb, a diode-connected replica of the follower at one eighth of its current with its source on vref
+     - nfet diode for the bench current (vbn), pfet diode (vbp), cascode gate voltages vcn (an lvt diode of the ncascode's type) and vcp (a long pfet diode), each at 10 uA so that they recover within a reset after a row change, the pixel pfet bias vbpix (a replica of the pixel input pfet at 1/22 of its width), and vfb, a diode-connected replica of the follower at one eighth of its current with its source on vref
      - ibias, vref, vbp, vcn, vcp, vbpix, vfb, vdd, vss
    * - refcaps
      - 25 fF (7 U) and 125 fF (35 U) from exc to the inputs of rows 30 and 31, and the 35 U scribe-line monitor
@@ -77,14 +77,22 @@ from the same excitation.
 Unit cell and feedback capacitor
 --------------------------------
 
-The unit cell U is a cap_mim_m3_1 of 1.17 by 1.17 um (3.48 fF at the typical corner). The trim units, both
-references and the monitor are built from it, so the monitor scales the references exactly. The kit's MIM
-model adds 0.15 um plus or minus 0.095 um to the width and to the length, on top of an area tolerance
-of 11.5%, so U moves
-by +28% and -23% between the capacitor corners (4.46 fF at slow, 2.67 fF at fast). A feedback capacitor of
-14 U would move the untrimmed sensitivity by the same amount, which is as wide as the window of 2.25 to
-3.75 mV/fF that the untrimmed function must meet. Cf0 is therefore two large MIMs (3.17 um, 22 fF each at
-tt), which move by +18% and -16%.
+The unit cell U is a cap_mim_m3_1 of 1.17 by 1.17 um (3.48 fF at the typical corner). The offset units,
+both references and the monitor are built from it, so the monitor scales the references exactly. The kit's
+MIM model adds 0.15 um plus or minus 0.095 um to the width and to the length, on top of an area tolerance
+of 11.5%, so U moves by +28% and -23% between the capacitor corners (4.46 fF at slow, 2.67 fF at fast). A
+feedback capacitor of 14 U would move the untrimmed sensitivity by the same amount, which is as wide as
+the window of 2.25 to 3.75 mV/fF that the untrimmed function must meet. Cf0 is therefore two large MIMs
+(3.21 um, 22.6 fF each at tt), which move by +18% and -16%.
+
+The gain code must then cover the spread of the feedback capacitor that the target needs, relative to
+Cf0, over every process and capacitor corner and their crossings: the trim bench needs 57.4 to 60.0 fF
+(ff to ss), which is a ratio of 1.48 between ff with the capacitors high and ss with them low. The gain
+units are therefore built from their own cell Ug of 1.33 um (4.38 fF at tt), whose LSB of 2.19 fF lets 13
+steps span that ratio, so that no corner, crossing or mismatch sample needs code 0 or 15. The step at the
+trimmed code is 2.9% of Cf at the capacitor-low corner, 3.7% at tt and 4.6% at the capacitor-high
+corner, because the units move more than Cf0. It cannot be smaller with four bits and this spread, so the
+quantisation of the gain trim alone can leave up to 2.3% at the capacitor-high corner.
 
 Operation
 ---------
@@ -157,10 +165,15 @@ Budgets
 =======================  ===================================================================================
 item                     budget
 =======================  ===================================================================================
-supply current at tt     integrator 76 (from the mirror, 70 to 85 over the corners), follower 20, buffer at
-                         most 170, bias 45 including the bench's 20, drivers leakage; at most 350 uA
+supply current at tt     column 84 (the selected integrator's 76 and the drivers), follower and holds 19,
+                         buffer at most 135, bias 58 including the bench's 20; at most 350 uA (the channel
+                         bench prints each share)
 integrator settling      crossover of 40 to 90 MHz with the full column, so the 1% settling of the signal
-                         hold takes at most 30 ns after the excitation edge (15 ns stretch)
+                         hold takes at most 30 ns after the excitation edge (15 ns stretch); an idle pixel
+                         loads col by about 25 fF, most of it the pcascode's gate overlap
+integrator loop gain     at least 40 dB at 100 kHz over the column range at every corner and crossing
+                         (aim), with the cascode gates held by lvt select gates; phase margin of both the
+                         integrating and the reset loop at least 55 degrees
 connect and select gate  at most 10 kOhm over 0.7 to 1.3 V at the slow corner (lvt nfet and pfet halves)
 follower                 incremental gain at least 0.95, Vgs about 0.5 V
 buffer                   input range 0.25 to 0.85 V at 1.71 V and 0 C, unity-gain frequency about 33 MHz,
@@ -171,9 +184,9 @@ noise at the output      the two samples of the tracking path and the two buffer
                          difference of two samples of its .noise spectrum (55 and 45 ns apart), plus kT/C
                          of both holds, at most 0.6 mV; for white noise the difference counts each path
                          twice
-sensitivity error        gain-trim quantisation up to 2.0% at the slow corner (the LSB is U/2, which grows
-                         with U), references against monitor 0.3%, reference against sensing pixel 0.3%,
-                         read path and linearity 0.4%
+sensitivity error        gain-trim quantisation up to 1.5% at the capacitor-low corner and 2.3% at the
+                         capacitor-high corner, references against monitor 0.3%, reference against sensing
+                         pixel 0.3%, drift from the trim conditions and linearity 0.4%
 simulation               one full-channel read at most 90 s on one thread, trim bench at most 15 min a
                          corner, CI at most 30 min on 8 cores
 =======================  ===================================================================================
@@ -184,25 +197,109 @@ Benches
 ============  =======================  =========================================================  =============================================
 bench         kind                     runs                                                       figures
 ============  =======================  =========================================================  =============================================
-channel       deck and Python post     two reads of row 0 at nominal codes, Csol 150 and 10 fF    raw_sens_mv_per_ff, settle_ns, idd_ua
+channel       deck and Python post     a read of row 31, then the measured read of row 0, at      raw_sens_mv_per_ff, settle_ns, idd_ua and
+                                       nominal codes, Csol 150 and 10 fF                          each block's share
 trim          command (make trim)      monitor, two reference reads, codes, verify, five Csol     sens_mv_per_ff, inl_pct_fs, start_v,
                                        reads at the corner's supply and temperature               start_untrimmed_v, codes
+mismatch      command                  gain trim on the sample's own reference pixels, then the   sens_mv_per_ff (end points), reference_error_pct,
+                                       sensing pixel at Csol 10 and 150 fF, per mismatch sample   gain_code
 offset        command                  start level at offset codes 8 (nominal) and 0, the         start_v, start_untrimmed_v
                                        computed code and its neighbour, per mismatch sample
 noise         deck and Python post     .noise of the tracking path at fol (filtered into the      out_mv_rms, with its parts
                                        hold) and of one buffer read at out, kT/C of both holds
 buffer        deck                     450 mV read from hold to hold into 2 pF, repeat read,      settle_ns, pm_deg
                                        loop gain
-integrator    deck                     loop gain of row 0 with electrode and full column (Tian    pm_deg, startup_ns
-                                       probe) at two column levels, supply ramp in reset
+integrator    deck                     loop gain of row 0 with electrode and full column (Tian    pm_deg (worse loop), integrate_pm_deg,
+                                       probe), integrating at two column levels and Csol 10 and   reset_pm_deg, lf_loop_gain_db (100 kHz),
+                                       150 fF, and in reset; supply ramp in reset                 startup_ns
 ============  =======================  =========================================================  =============================================
 
 Settling is measured on the difference of the Csol 150 fF and 10 fF signal-hold waveforms, which cancels
 the slow Rsol drift, the idle pixels and the clock kicks. It is the time from the excitation edge after
 which that difference stays within 1% of its step, taken at the moment the hold opens. Idle current is
 taken from a transient. The noise of this clocked circuit is an estimate from .noise plus sampled kT/C, and
-is reported as one. The tester's reads start from power-up and settle the bias over one excitation period
-(100 ns) before the read; the channel bench runs two whole reads and measures the second.
+is reported as one.
+
+Every measured read follows a read of the row before it in scan order (row 31 before row 0), as on a
+tester, because the woken pixel's cascode gates take their charge from the shared bias lines at the start
+of its reset. The tester's reads start from power-up with that previous read, which also settles the bias.
+A bench read therefore comes within 0.5 us of power-up, while in a running array Rsol has long since let
+Csol settle (50 us through the two 10 pF capacitors). The benches hold row 0's Csol empty with a bench
+switch while its reset brings the input to the trip point, and release it 3 ns before the excitation
+rises. Without it, about 0.4 V stays across Csol and Rsol feeds 40 nA into the virtual ground through the
+read, which adds 40 mV to every reading and lowers the sensing pixel's slope by 0.9% against its
+references, an error that a running array does not have.
+
+Pixel core layout
+-----------------
+
+The pixel core (integrator, both trim arrays and the row-select cascodes) is drawn by one Magic script,
+layout/pixel_core.tcl, from the kit's transistor generator and from MIM units painted directly. ``make layout``
+writes build/layout/pixel_core.gds, and signoff/pixel_core.toml judges the drawn core alone. The cell is
+43.83 um wide and 20.35 um high (891.8 um2), so it leaves 1.2 um between columns on the 45 um pixel pitch.
+
+.. image:: pixel_core_layout.png
+
+The trim array fills the right half of the cell. It holds 8 by 5 sites at a pitch of 2.81 by 3.08 um, with
+the gain block of 3 by 3 units of 1.33 um on the left and the offset block of 3 by 3 units of 1.17 um
+mirrored on the right, 0.73 um further apart than the site pitch. Each block is in common centroid (bit 3
+at the corners, bit 2 beside the centre, bit 1 in the centre, the series pair of bit 0 above and below it).
+Every site carries a bottom plate of the gain unit's size, and a 1.17 um unit is centred on its plate, so
+the two blocks mirror each other exactly. A ring of dummy units with both plates on vss surrounds the
+array. The trim switches sit in three rows under the array, among the row lines.
+
+The integrator fills the left half. C1 (24 units of 1.17 um in 4 columns and 6 rows) lies over the input
+pfet at the top left, and Cf0 (two MIMs of 3.21 um, side by side) lies at the top, above the pfet cascode.
+The input pfet MP1 and its cascode MP2 share one row and one well, with taps along its top edge. Below it,
+the input nfet MN1 and its cascode MN2 stand to the right, and the row of small switches (the gp reset and
+the cascode gate selects) stands to the left. The side of Cf0 is one variable of the script, and both DRC
+decks also pass with sides of 3.11 and 3.31 um.
+
+col crosses the cell as one metal2 line from the bottom edge to the top edge at x = 20.30 um, between the
+integrator and the array. The drains of MP2 and MN2 strap straight onto it. The reset gates of in and fb
+and the connect gate (MN3, MP3, MN10, MP10, MN9, MP9) sit below the cascodes among the row lines, turned
+so that each col diffusion ends under the line. fb leaves that group on the side away from col, crosses
+under col on metal1 to the gain switches and again to Cf0, and runs up to Cf0 on metal2 1.85 um to the
+right of col. The large devices and the turned switches carry first metal over only 15 to 30% of each
+source and drain, at the end where its strap lands, so that facing col and fb or xp diffusions couple
+through local interconnect alone. The local interconnect adds an estimated 30 ohm in series with each
+large device and up to 160 ohm in a turned switch, which the capacitance-only extraction leaves out.
+
+=================  ================================================================================  ======
+edge               pins in order                                                                     layer
+=================  ================================================================================  ======
+left, upwards      vdd, sel_b, sel, con_b, con, rst_row_b, rst_row, vss (y = 0.20 to 4.68 um, 0.64     metal3
+                   um apart)
+top, rightwards    vbpix, vcp, vcn, vfb (x = 0.30 to 1.56 um), col (20.30 um), g3, g_b3, g2, g_b2,    metal2
+                   g1, g_b1, g0, g_b0, dn0, up0, dn1, up1, dn2, up2, dn3, up3, vaux (41.90 um)
+inside             in, on the top plates of C1                                                       metal4
+=================  ================================================================================  ======
+
+Row lines run the full width and column lines the full height, so pixels abut in both directions. The
+extraction of the drawn core (Magic, capacitance only, as signoff extracts it) gives the wiring
+capacitance below.
+
+=========  ===========  ===============================================================
+net        wiring (fF)  largest parts (fF)
+=========  ===========  ===============================================================
+col        9.94         xp 2.36, gpc 1.69, fb 1.50, vss 1.39, vdd 0.74, in 0.66
+in         26.85        gp 7.64, vss 6.81, fb 2.76
+fb         17.01        vss 4.25, in 2.76, g3 1.86, col 1.50
+all nets   248.32
+=========  ===========  ===============================================================
+
+Every fF on col in an idle pixel adds about 31 fF to the column. Most of what remains on col is coupling
+inside the fingers of the cascodes (to xp and gpc) and of the connect gate (to fb). The bench
+benches/pixel.sp measures the feedback capacitance from in to col on the extracted core at gain codes 0
+and 15, and the row gain_trim_range of signoff/pixel_core.toml holds their ratio.
+
+=======  ==============  ===============  ===================
+corner   code 0 (fF)     code 15 (fF)     ratio
+=======  ==============  ===============  ===================
+tt       48.65           83.37            1.714
+slow     56.74           100.05           1.763
+fast     41.43           68.94            1.664
+=======  ==============  ===============  ===================
 
 Not built yet
 -------------

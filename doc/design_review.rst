@@ -145,8 +145,9 @@ breaks.
      - A buffer with a 30 MHz GBW and 60 degrees needs 42 to 55 ns to settle 450 mV to 1 mV.
      - serious
      - The buffer's second stage is nfet_01v8_lvt, so each read starts with its first-stage output near
-       its level; at 31 to 35 MHz and 62 to 67 degrees it settles in 30 to 34 ns.
-     - buffer bench settle_ns and pm_deg (33.6 ns at worst).
+       its level. With the class-AB output stage it settles in 29.8 to 35.5 ns at 32 to 35 MHz and 61 to
+       70 degrees.
+     - buffer bench settle_ns and pm_deg (35.5 ns at worst, at slow).
    * - R5
      - The sensitivity budget had no margin and no term for drift after the trim.
      - moderate

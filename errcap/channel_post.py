@@ -10,7 +10,9 @@ from errcap.waveform import mean_over, read_wrdata, value_at
 
 CSOL_HIGH = 150e-15
 CSOL_LOW = 10e-15
-COLUMNS = ["v(xchannel.xhsig.hold)", "v(out)", "i(vvdd)"]
+SUPPLIES = {"column": "i(vcolumn_supply)", "read": "i(vread_supply)", "buffer": "i(vbuffer_supply)",
+            "bias": "i(vbias_supply)"}
+COLUMNS = ["v(xchannel.xhsig.hold)", "v(out)", "i(vvdd)", *SUPPLIES.values()]
 
 # the second read is measured, the first only sets the holds and the buffer
 READ_INDEX = 1
@@ -44,10 +46,15 @@ def main(folder):
 
     start = READ_INDEX * timing.READ
     supply = -mean_over(high["time"], high["i(vvdd)"], start, start + timing.READ)
+    # each meter runs from the supply into its block, so its current is positive
+    shares = {block: mean_over(high["time"], high[meter], start, start + timing.READ)
+              for block, meter in SUPPLIES.items()}
 
     print(f"raw_sens_mv_per_ff = {sensitivity * 1e3 / 1e15:.4f}")
     print(f"settle_ns = {settle * 1e9:.3f}")
     print(f"idd_ua = {supply * 1e6:.2f}")
+    for block, share in shares.items():
+        print(f"idd_{block}_ua = {share * 1e6:.2f}")
 
 
 if __name__ == "__main__":

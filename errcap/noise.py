@@ -52,6 +52,13 @@ def ktc_rms(capacitance, temp_c):
     return math.sqrt(BOLTZMANN * kelvin / capacitance)
 
 
+def shared_ktc_rms(c_node, c_hold, temp_c):
+    """kT/C sampled on a node that then shares its charge with a hold."""
+    if not math.isfinite(c_hold) or c_hold <= 0:
+        raise NoiseError(f"hold capacitance {c_hold} F is not positive")
+    return ktc_rms(c_node, temp_c) * c_node / (c_node + c_hold)
+
+
 def cds_output_rms(v_track, v_buffer, c_ref, c_sig, temp_c):
     for name, value in (("v_track", v_track), ("v_buffer", v_buffer)):
         if not math.isfinite(value) or value < 0:

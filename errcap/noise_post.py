@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from errcap import timing
-from errcap.noise import difference_rms, ktc_rms, spectrum_rms
+from errcap.noise import difference_rms, ktc_rms, shared_ktc_rms, spectrum_rms
 from errcap.waveform import read_wrdata
 
 # both holds are 100 fF MIMs
@@ -29,7 +29,12 @@ def main(folder, temp_c):
     track_cds = difference_rms(freq, track, timing.SAMPLE_SIGNAL_END - timing.SAMPLE_REFERENCE_END)
     buffer_cds = difference_rms(freq_buffer, buffer, timing.READ_SIGNAL_END - timing.READ_REFERENCE_END)
     holds = ktc_rms(HOLD, temp_c)
-    total = np.sqrt(track_cds ** 2 + buffer_cds ** 2 + 2 * holds ** 2)
+
+    # the buffer input keeps the kT/C of its precharge and shares it with the hold it reads, once a read
+    bufin = read_wrdata(folder / "bufin_capacitance.txt", ["bufin_capacitance"], scale="frequency")
+    bufin_capacitance = float(np.median(bufin["bufin_capacitance"]))
+    precharge = shared_ktc_rms(bufin_capacitance, HOLD, temp_c)
+    total = np.sqrt(track_cds ** 2 + buffer_cds ** 2 + 2 * holds ** 2 + 2 * precharge ** 2)
 
     print(f"out_mv_rms = {total * 1e3:.4f}")
     print(f"track_cds_mv_rms = {track_cds * 1e3:.4f}")
@@ -37,6 +42,8 @@ def main(folder, temp_c):
     print(f"track_sample_mv_rms = {spectrum_rms(freq, track) * 1e3:.4f}")
     print(f"buffer_sample_mv_rms = {spectrum_rms(freq_buffer, buffer) * 1e3:.4f}")
     print(f"hold_ktc_mv_rms = {holds * 1e3:.4f}")
+    print(f"precharge_ktc_mv_rms = {precharge * 1e3:.4f}")
+    print(f"bufin_ff = {bufin_capacitance * 1e15:.3f}")
 
 
 if __name__ == "__main__":

@@ -16,17 +16,21 @@ SOURCES = ["benches/electrode.sp", "benches/supplies.sp", "benches/phases.sp", "
 EXCITATION = 0.2
 VAUX = 0.6
 
-# a start-level read of a 0.30 V hold comes out about 50 mV higher at the output (charge sharing
-# with the precharged buffer input and the read pedestal, trim bench runs at the three corners),
-# so the tester aims the output there
-READ_SHIFT = 0.05
+# a start-level read (excitation stopped) of a 0.30 V hold comes out about 15 mV higher at the output
+# than the hold reaches before the excitation edge in a normal read (read pedestal and charge sharing
+# with the precharged buffer input, less the residue of the rising edge in reset; trim bench runs at
+# the three corners), so the tester aims the output there
+READ_SHIFT = 0.015
 
-# production targets
+# production targets; the neighbouring gain code is read when the verify error exceeds this share
+# of the predicted step
+NEIGHBOUR_SHARE = 0.4
 TARGET_SENSITIVITY = 3.0e12          # V/F at the output, against Csol
 START_TARGET = 0.30
 CSOL_POINTS = (10e-15, 45e-15, 80e-15, 115e-15, 150e-15)
 
-# column layout and codes
+# column layout and codes; a read follows a read of the row before it in scan order
+ROWS = 32
 SENSING_ROW = 0
 REFERENCE_ROWS = ((30, 7), (31, 35))  # row, unit cells
 MONITOR_UNITS = 35
@@ -38,10 +42,10 @@ OFFSET_LSB_UNITS = 0.5
 # the start level below the follower's range at the slow corner
 OFFSET_PROBE = 6
 
-# Cf0 is two large MIMs, so its size in unit cells moves a little over the
-# capacitor corners; the verify read catches a code that this puts one off
-CF0_UNITS = 12.65
-LSB_UNITS = 0.5
+# Cf0 and the gain units are not built from U, so their size in unit cells moves a little
+# over the capacitor corners; the verify read catches a code that this puts one off
+CF0_UNITS = 12.96
+LSB_UNITS = 0.629
 
 # time before the first read, a whole number of excitation periods; the bias filters of the
 # buffer need about 200 ns from power-up to settle within 1 mV
@@ -143,7 +147,7 @@ class Bench:
         return self.reads[key]
 
     def simulate(self, name, conditions, row, gain, offset, csol, excitation, probes):
-        # the read follows power-up and two excitation periods in which the bias settles
+        # the read follows power-up and a read of the previous row, in which the bias settles
         at_reference, at_signal = (PREROLL + at for at in timing.reading_times(0))
         before_edge = PREROLL + timing.excitation_edge(0) - 1e-9
         saved = ["v(out)", "v(xchannel.xhsig.hold)"]
@@ -153,7 +157,8 @@ class Bench:
             extra += [f"let {probe}_wave = {expression}", f"meas tran {probe} find {probe}_wave at={before_edge:.6g}"]
         body = "\n".join([
             ".option klu",
-            f".param selected_row={row} gain_code={gain} offset_code={offset} csol={csol:.6g}",
+            f".param selected_row={row} previous_row={(row - 1) % ROWS} row_change={PREROLL:.6g}",
+            f".param gain_code={gain} offset_code={offset} csol={csol:.6g}",
             f".param excitation={0.2 if excitation else 0} preroll={PREROLL:.6g}",
             ".control",
             "save " + " ".join(dict.fromkeys(saved)),
@@ -195,32 +200,37 @@ def start_hold(bench, conditions, gain, offset):
     return bench.read(f"start_g{gain}_o{offset}", conditions, SENSING_ROW, gain, offset, excitation=False).start
 
 
-def trim(bench, corner):
-    trimming = Conditions(TRIM_SUPPLY, TRIM_TEMP)
+def trim_gain(bench, conditions):
     target = TARGET_SENSITIVITY / compression_factor()
 
     # monitor scales the references to absolute
-    unit = unit_from_monitor(bench.monitor(trimming), MONITOR_UNITS)
+    unit = unit_from_monitor(bench.monitor(conditions), MONITOR_UNITS)
     log(f"monitor: unit cell {unit * 1e15:.3f} fF")
 
     # gain from the two references at nominal codes
-    points, slope = reference_slope(bench, trimming, unit, NOMINAL_GAIN, NOMINAL_OFFSET)
+    points, slope = reference_slope(bench, conditions, unit, NOMINAL_GAIN, NOMINAL_OFFSET)
     gain = gain_code(points, NOMINAL_GAIN, target, CF0_UNITS, LSB_UNITS)
     log(f"reference slope {slope * 1e-12:.4f} mV/fF, target {target * 1e-12:.4f}, gain code {gain}")
 
-    # verify, and take the neighbour when the estimate of Cf0 put the code one off
-    _, slope = reference_slope(bench, trimming, unit, gain, NOMINAL_OFFSET)
+    # verify; the neighbour is read only when the error is near half a step or more,
+    # because the estimate of Cf0 in unit cells can put the code one off
+    _, slope = reference_slope(bench, conditions, unit, gain, NOMINAL_OFFSET)
     error = slope / target - 1
-    if abs(error) > 0.015:
+    if abs(error) > NEIGHBOUR_SHARE * LSB_UNITS / (CF0_UNITS + gain * LSB_UNITS):
         neighbour = gain + (1 if error > 0 else -1)
         if 0 <= neighbour <= 15:
-            _, neighbour_slope = reference_slope(bench, trimming, unit, neighbour, NOMINAL_OFFSET)
+            _, neighbour_slope = reference_slope(bench, conditions, unit, neighbour, NOMINAL_OFFSET)
             if abs(neighbour_slope / target - 1) < abs(error):
                 gain, slope, error = neighbour, neighbour_slope, neighbour_slope / target - 1
     log(f"gain code {gain}: reference slope {slope * 1e-12:.4f} mV/fF ({error * 100:+.2f} %)")
     if abs(error) > 0.03:
         raise TrimError(f"gain verify: reference slope {error * 100:+.2f} % from target at code {gain}")
+    return gain, error
 
+
+def trim(bench):
+    trimming = Conditions(TRIM_SUPPLY, TRIM_TEMP)
+    gain, _ = trim_gain(bench, trimming)
     offset, _ = trim_offset(bench, trimming, gain)
     return gain, offset
 
@@ -274,7 +284,7 @@ def environment():
 def main_trim():
     bench, corner = environment()
     untrimmed = bench.read("untrimmed", corner, SENSING_ROW, NOMINAL_GAIN, NOMINAL_OFFSET, excitation=False)
-    gain, offset = trim(bench, corner)
+    gain, offset = trim(bench)
 
     # the codes are frozen; the part now runs at the corner's own supply and temperature
     slope, inl, start, reference = sweep(bench, corner, gain, offset)
@@ -285,6 +295,21 @@ def main_trim():
     print(f"start_untrimmed_v = {untrimmed.start:.4f}")
     print(f"gain_code = {gain}")
     print(f"offset_code = {offset}")
+    print(f"simulations = {bench.runs}")
+
+
+def main_mismatch():
+    bench, corner = environment()
+    gain, error = trim_gain(bench, Conditions(TRIM_SUPPLY, TRIM_TEMP))
+
+    # end-point slope of the sensing pixel at the frozen codes, two reads to keep the run short
+    low, high = CSOL_POINTS[0], CSOL_POINTS[-1]
+    readings = [bench.read(f"sensing{csol * 1e15:.0f}", corner, SENSING_ROW, gain, NOMINAL_OFFSET, csol=csol).reading
+                for csol in (low, high)]
+    slope = (readings[1] - readings[0]) / (high - low)
+    print(f"sens_mv_per_ff = {slope * 1e-12:.4f}")
+    print(f"reference_error_pct = {error * 100:.3f}")
+    print(f"gain_code = {gain}")
     print(f"simulations = {bench.runs}")
 
 
@@ -314,7 +339,7 @@ def main_offset_step():
 
 
 if __name__ == "__main__":
-    commands = {"trim": main_trim, "offset": main_offset, "offset_step": main_offset_step}
+    commands = {"trim": main_trim, "mismatch": main_mismatch, "offset": main_offset, "offset_step": main_offset_step}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         raise SystemExit(f"usage: python3 -m errcap.tester {{{'|'.join(commands)}}}")
     try:

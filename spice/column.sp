@@ -103,60 +103,61 @@ xrow31 rst sel31 s31 sb31 r31 rb31 c31 cb31 vdd vss row_driver
 xpix31 in31 col r31 rb31 s31 sb31 c31 cb31 g0 g1 g2 g3 g_b0 g_b1 g_b2 g_b3
 + up0 up1 up2 up3 dn0 dn1 dn2 dn3 vcn vcp vbpix vfb vaux vdd vss pixel_core
 
-* column wire estimate: 1.44 mm of metal2 at about 0.17 fF/um, 8 fF for each pitch
-cwcol0 col vss 8f
-cwcol1 col vss 8f
-cwcol2 col vss 8f
-cwcol3 col vss 8f
-cwcol4 col vss 8f
-cwcol5 col vss 8f
-cwcol6 col vss 8f
-cwcol7 col vss 8f
-cwcol8 col vss 8f
-cwcol9 col vss 8f
-cwcol10 col vss 8f
-cwcol11 col vss 8f
-cwcol12 col vss 8f
-cwcol13 col vss 8f
-cwcol14 col vss 8f
-cwcol15 col vss 8f
-cwcol16 col vss 8f
-cwcol17 col vss 8f
-cwcol18 col vss 8f
-cwcol19 col vss 8f
-cwcol20 col vss 8f
-cwcol21 col vss 8f
-cwcol22 col vss 8f
-cwcol23 col vss 8f
-cwcol24 col vss 8f
-cwcol25 col vss 8f
-cwcol26 col vss 8f
-cwcol27 col vss 8f
-cwcol28 col vss 8f
-cwcol29 col vss 8f
-cwcol30 col vss 8f
-cwcol31 col vss 8f
-* code and bias lines run the same length
-cwg0 g0 vss 0.25p
-cwg1 g1 vss 0.25p
-cwg2 g2 vss 0.25p
-cwg3 g3 vss 0.25p
-cwg_b0 g_b0 vss 0.25p
-cwg_b1 g_b1 vss 0.25p
-cwg_b2 g_b2 vss 0.25p
-cwg_b3 g_b3 vss 0.25p
-cwup0 up0 vss 0.25p
-cwup1 up1 vss 0.25p
-cwup2 up2 vss 0.25p
-cwup3 up3 vss 0.25p
-cwdn0 dn0 vss 0.25p
-cwdn1 dn1 vss 0.25p
-cwdn2 dn2 vss 0.25p
-cwdn3 dn3 vss 0.25p
-cwvcn vcn vss 0.25p
-cwvcp vcp vss 0.25p
-cwvbpix vbpix vss 0.25p
-cwvfb vfb vss 0.25p
-cwvaux vaux vss 0.25p
+* column wire estimate between the drawn cores: 24.6 um of metal2 in each 45 um pitch at about
+* 0.17 fF/um; the extracted core carries the rest
+cwcol0 col vss 4.2f
+cwcol1 col vss 4.2f
+cwcol2 col vss 4.2f
+cwcol3 col vss 4.2f
+cwcol4 col vss 4.2f
+cwcol5 col vss 4.2f
+cwcol6 col vss 4.2f
+cwcol7 col vss 4.2f
+cwcol8 col vss 4.2f
+cwcol9 col vss 4.2f
+cwcol10 col vss 4.2f
+cwcol11 col vss 4.2f
+cwcol12 col vss 4.2f
+cwcol13 col vss 4.2f
+cwcol14 col vss 4.2f
+cwcol15 col vss 4.2f
+cwcol16 col vss 4.2f
+cwcol17 col vss 4.2f
+cwcol18 col vss 4.2f
+cwcol19 col vss 4.2f
+cwcol20 col vss 4.2f
+cwcol21 col vss 4.2f
+cwcol22 col vss 4.2f
+cwcol23 col vss 4.2f
+cwcol24 col vss 4.2f
+cwcol25 col vss 4.2f
+cwcol26 col vss 4.2f
+cwcol27 col vss 4.2f
+cwcol28 col vss 4.2f
+cwcol29 col vss 4.2f
+cwcol30 col vss 4.2f
+cwcol31 col vss 4.2f
+* code and bias lines run the same length, 0.14 pF of it between the cores
+cwg0 g0 vss 0.14p
+cwg1 g1 vss 0.14p
+cwg2 g2 vss 0.14p
+cwg3 g3 vss 0.14p
+cwg_b0 g_b0 vss 0.14p
+cwg_b1 g_b1 vss 0.14p
+cwg_b2 g_b2 vss 0.14p
+cwg_b3 g_b3 vss 0.14p
+cwup0 up0 vss 0.14p
+cwup1 up1 vss 0.14p
+cwup2 up2 vss 0.14p
+cwup3 up3 vss 0.14p
+cwdn0 dn0 vss 0.14p
+cwdn1 dn1 vss 0.14p
+cwdn2 dn2 vss 0.14p
+cwdn3 dn3 vss 0.14p
+cwvcn vcn vss 0.14p
+cwvcp vcp vss 0.14p
+cwvbpix vbpix vss 0.14p
+cwvfb vfb vss 0.14p
+cwvaux vaux vss 0.14p
 cwrst rst vss 0.25p
 .ends

@@ -4,7 +4,8 @@ import pytest
 from errcap import timing
 from post_run import figures, run_post
 
-HEADER = "time v(xchannel.xhsig.hold) v(out) i(vvdd)"
+HEADER = "time v(xchannel.xhsig.hold) v(out) i(vvdd) i(vcolumn_supply) i(vread_supply) i(vbuffer_supply) i(vbias_supply)"
+SHARES = (0.5, 0.1, 0.3, 0.1)
 
 
 def write_run(path, step, tau, reference, drift=2e5, supply=-250e-6):
@@ -15,7 +16,8 @@ def write_run(path, step, tau, reference, drift=2e5, supply=-250e-6):
     at_reference, at_signal = timing.reading_times(1)
     out = np.where(time < at_reference + 1e-9, reference, reference + step)
     current = np.full_like(time, supply)
-    rows = [HEADER] + [f"{t:.6e} {h:.9e} {o:.9e} {c:.6e}" for t, h, o, c in zip(time, hold, out, current)]
+    rows = [HEADER] + [f"{t:.6e} {h:.9e} {o:.9e} {c:.6e} " + " ".join(f"{-c * share:.6e}" for share in SHARES)
+                       for t, h, o, c in zip(time, hold, out, current)]
     path.write_text("\n".join(rows) + "\n")
 
 
@@ -28,6 +30,10 @@ def test_known_channel(tmp_path):
     assert values["raw_sens_mv_per_ff"] == pytest.approx(3.0, rel=1e-3)
     assert values["settle_ns"] == pytest.approx(4.6 * 4, rel=0.03)
     assert values["idd_ua"] == pytest.approx(250, rel=1e-3)
+    assert values["idd_column_ua"] == pytest.approx(125, rel=1e-3)
+    assert values["idd_read_ua"] == pytest.approx(25, rel=1e-3)
+    assert values["idd_buffer_ua"] == pytest.approx(75, rel=1e-3)
+    assert values["idd_bias_ua"] == pytest.approx(25, rel=1e-3)
 
 
 def test_swapped_runs_change_the_sign_of_sensitivity(tmp_path):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from errcap.noise import NoiseError, cds_output_rms, difference_rms, ktc_rms, spectrum_rms
+from errcap.noise import NoiseError, cds_output_rms, difference_rms, ktc_rms, shared_ktc_rms, spectrum_rms
 
 MV = 1e-3
 HOLD = 100e-15
@@ -107,3 +107,16 @@ def test_difference_needs_a_delay(delay):
     freq = np.linspace(0, 1e9, 11)
     with pytest.raises(NoiseError):
         difference_rms(freq, np.ones_like(freq) * 1e-9, delay)
+
+
+def test_shared_ktc_of_precharged_input():
+    # 20 fF precharged at 27 C, then shared with a 100 fF hold: 0.455 mV on the input, a sixth of it read
+    shared = shared_ktc_rms(20e-15, HOLD, 27)
+    assert shared == pytest.approx(0.4551 * MV / 6, rel=1e-3)
+    assert shared_ktc_rms(20e-15, HOLD / 2, 27) > 1.5 * shared
+
+
+@pytest.mark.parametrize("c_node, c_hold", [(0.0, HOLD), (20e-15, 0.0), (float("nan"), HOLD), (20e-15, -HOLD)])
+def test_bad_shared_ktc_input_raises(c_node, c_hold):
+    with pytest.raises(NoiseError):
+        shared_ktc_rms(c_node, c_hold, 27)

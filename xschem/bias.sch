@@ -37,25 +37,25 @@ C {lab_pin.sym} 1820 30 0 1 {name=l14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1780 0 0 0 {name=l15 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {pfet unit W 8 L 1 at 10 uA for the buffer} 1930 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP3 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP3 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 230 0 1 {name=l18 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} -20 200 0 0 {name=l19 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {2.5 uA for the ncascode gate} 130 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=MN5 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {10 uA for the ncascode gate: a woken pixel's cascode gate draws its charge from vcn, which must recover within the reset} 130 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=MN5 L=4 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.172619 nrs=0.172619 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l21 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 620 230 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l23 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 620 200 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {narrow lvt diode, the cascode's type: vcn near 1 V, about 0.25 V above the cascode's Vgs at every corner} 730 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MN6 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MN6 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l25 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1220 230 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 200 0 0 {name=l27 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {2.5 uA for the pcascode gate} 1330 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MP4 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {10 uA for the pcascode gate, for the same reason: the woken pcascode gate returns about 60 fC to vcp} 1330 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MP4 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 230 0 1 {name=l30 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1780 200 0 0 {name=l31 sig_type=std_logic lab=vcp}

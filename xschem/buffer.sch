@@ -161,34 +161,34 @@ C {lab_pin.sym} 1220 1170 0 1 {name=l101 sig_type=std_logic lab=rx}
 C {lab_pin.sym} 1220 1230 0 1 {name=l102 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1180 1200 0 0 {name=l103 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} 1220 1200 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1200 0 0 {name=MN6 L=0.25 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1200 0 0 {name=MN6 L=0.25 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 1 {name=l105 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 1230 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 1200 0 0 {name=l107 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1820 1200 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {lvt puts x near vpre, so a read starts with little slewing of x} 1930 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MP7 L=1 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.00517857 nrs=0.00517857 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {lvt at half the density of MN6R, wide for its gm at 30 uA} 1930 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MP7 L=1 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1430 0 1 {name=l110 sig_type=std_logic lab=out}
-C {lab_pin.sym} -20 1400 0 0 {name=l111 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -20 1400 0 0 {name=l111 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 1400 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {70 uA} 130 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1400 0 0 {name=MNZ L=0.5 W=9.5 nf=1 mult=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 nrd=0.0305263 nrs=0.0305263 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {30 uA at rest, class AB through CB} 130 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1400 0 0 {name=MNZ L=0.5 W=2.6 nf=1 mult=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0.111538 nrs=0.111538 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 1 {name=l113 sig_type=std_logic lab=x}
 C {lab_pin.sym} 620 1430 0 1 {name=l114 sig_type=std_logic lab=z}
 C {lab_pin.sym} 580 1400 0 0 {name=l115 sig_type=std_logic lab=zg}
 C {lab_pin.sym} 620 1400 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {nulling resistor of about 1.1 kOhm that tracks 1/gm of MN6} 730 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1400 0 0 {name=CC model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
+T {nulling resistor that tracks 1/gm of MN6, about 0.2 V of overdrive so it stays linear while CC slews} 730 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1400 0 0 {name=CC model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1370 0 0 {name=l117 sig_type=std_logic lab=z}
 C {lab_pin.sym} 1200 1430 0 0 {name=l118 sig_type=std_logic lab=out}
-T {Miller capacitor, about 0.95 pF} 1330 1380 0 0 0.2 0.2 {}
+T {Miller capacitor, about 0.9 pF} 1330 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=MP7R L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1370 0 1 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 1430 0 1 {name=l120 sig_type=std_logic lab=zg}
 C {lab_pin.sym} 1780 1400 0 0 {name=l121 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 1400 0 1 {name=l122 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=MZD L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=MZD L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l123 sig_type=std_logic lab=zg}
 C {lab_pin.sym} 20 1630 0 1 {name=l124 sig_type=std_logic lab=xr}
 C {lab_pin.sym} -20 1600 0 0 {name=l125 sig_type=std_logic lab=zg}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 620 1570 0 1 {name=l127 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 620 1630 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 1600 0 0 {name=l129 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 620 1600 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {replica of MN6 at its current density} 730 1580 0 0 0.2 0.2 {}
+T {replica of MN6 at twice its current density} 730 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MNQ1 L=5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=l131 sig_type=std_logic lab=preb}
 C {lab_pin.sym} 1220 1630 0 1 {name=l132 sig_type=std_logic lab=vss}
@@ -251,3 +251,25 @@ C {lab_pin.sym} 1220 2030 0 1 {name=l164 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1180 2000 0 0 {name=l165 sig_type=std_logic lab=preb}
 C {lab_pin.sym} 1220 2000 0 1 {name=l166 sig_type=std_logic lab=vdd}
 T {tail boost during precharge lifts cs within the 5 ns} 1330 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2000 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1970 0 0 {name=l167 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1800 2030 0 0 {name=l168 sig_type=std_logic lab=pg}
+T {couples x to the gate of MP7, about 0.8 pF against its 0.2 pF} 1930 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2200 0 0 {name=MNRB L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l169 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 20 2230 0 1 {name=l170 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -20 2200 0 0 {name=l171 sig_type=std_logic lab=pred}
+C {lab_pin.sym} 20 2200 0 1 {name=l172 sig_type=std_logic lab=vss}
+T {sets pg to vbp while x is tied to out at vpre, so every read starts at the same MP7 current} 130 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2200 0 0 {name=MNLK L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2170 0 1 {name=l173 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 620 2230 0 1 {name=l174 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 580 2200 0 0 {name=l175 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 2200 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {about 1 MOhm, gives pg its operating point between reads and at power-up; its time constant with CB is about 1 us, far from the 40 ns read} 730 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2200 0 0 {name=MNPZ L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 2170 0 1 {name=l177 sig_type=std_logic lab=z}
+C {lab_pin.sym} 1220 2230 0 1 {name=l178 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1180 2200 0 0 {name=l179 sig_type=std_logic lab=pred}
+C {lab_pin.sym} 1220 2200 0 1 {name=l180 sig_type=std_logic lab=vss}
+T {bypasses MNZ during precharge, which would otherwise leave CC charged from the last read} 1330 2180 0 0 0.2 0.2 {}

@@ -22,34 +22,34 @@ C {ipin.sym} -400 280 0 0 {name=p15 lab=rst_row_b}
 C {ipin.sym} -400 300 0 0 {name=p16 lab=vfb}
 C {iopin.sym} -400 320 0 0 {name=p17 lab=vdd}
 C {iopin.sym} -400 340 0 0 {name=p18 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=3.08 L=3.08 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=fb}
-T {Cf0 half, 22 fF: a large cell moves less over the MIM corners than U} 130 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C6 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
+T {Cf0 half, 20.8 fF: a large cell moves less over the MIM corners than a unit; the drawn core adds 3.5 fF of wiring from in and fb to col, and the code range is centred on the sum} 130 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C6 model=cap_mim_m3_1 W=3.08 L=3.08 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l3 sig_type=std_logic lab=in}
 C {lab_pin.sym} 600 30 0 0 {name=l4 sig_type=std_logic lab=fb}
 T {Cf0 half, placed opposite the first} 730 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=1.17 L=1.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1200 30 0 0 {name=l6 sig_type=std_logic lab=mid}
-T {bit 0: two U in series make U/2, below the kit's smallest MIM} 1330 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2 model=cap_mim_m3_1 W=1.17 L=1.17 MF=1 spiceprefix=X}
+T {bit 0: two 1.33 um units in series, 2.19 fF; the unit is larger than U so that 15 codes span the spread of Cf0 over the MIM and process corners and their crossings} 1330 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l7 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1800 30 0 0 {name=l8 sig_type=std_logic lab=p0}
 T {bit 0, second cell} 1930 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C3 model=cap_mim_m3_1 W=1.17 L=1.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C3 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l9 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 230 0 0 {name=l10 sig_type=std_logic lab=p1}
-T {bit 1, U} 130 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=C4 model=cap_mim_m3_1 W=1.17 L=1.17 MF=2 spiceprefix=X}
+T {bit 1, one unit} 130 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=C4 model=cap_mim_m3_1 W=1.33 L=1.33 MF=2 spiceprefix=X}
 C {lab_pin.sym} 600 170 0 0 {name=l11 sig_type=std_logic lab=in}
 C {lab_pin.sym} 600 230 0 0 {name=l12 sig_type=std_logic lab=p2}
-T {bit 2, 2 U} 730 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C5 model=cap_mim_m3_1 W=1.17 L=1.17 MF=4 spiceprefix=X}
+T {bit 2, two units} 730 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C5 model=cap_mim_m3_1 W=1.33 L=1.33 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l13 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1200 230 0 0 {name=l14 sig_type=std_logic lab=p3}
-T {bit 3, 4 U} 1330 180 0 0 0.2 0.2 {}
+T {bit 3, four units} 1330 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MN0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l15 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1820 230 0 1 {name=l16 sig_type=std_logic lab=vss}

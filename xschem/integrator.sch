@@ -92,10 +92,6 @@ C {lab_pin.sym} 20 630 0 1 {name=l48 sig_type=std_logic lab=gpc}
 C {lab_pin.sym} -20 600 0 0 {name=l49 sig_type=std_logic lab=sel}
 C {lab_pin.sym} 20 600 0 1 {name=l50 sig_type=std_logic lab=vdd}
 T {cascode off when idle} 130 580 0 0 0.2 0.2 {}
-C {capa.sym} 600 600 0 0 {name=CW1 m=1 value=4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 570 0 0 {name=l51 sig_type=std_logic lab=in}
-C {lab_pin.sym} 600 630 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {wire estimate of the input node} 730 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MP6 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l53 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1220 630 0 1 {name=l54 sig_type=std_logic lab=gn}

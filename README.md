@@ -85,10 +85,11 @@ doc/review_results.rst. Continuous integration (`.ci/run`) builds the netlists, 
 |---|---|
 | xschem/ | leaf cells as xschem schematics, one block a file |
 | spice/ | pixel_core, column and channel, hand-written SPICE above the leaves |
+| layout/ | the Magic script that draws the pixel core (`make layout`) |
 | benches/ | ngspice decks of the locked benches and their shared bench sources |
 | errcap/ | measurement and trim code (settling, noise, trim arithmetic, the tester) |
 | review/ | design-review benches and their signoff configuration |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the channel, and the drawn pixel core alone), the locked limits and the pending list |
 | tests/ | pytest cases, test inputs (cases/) and planted faults (faults/) |
 | doc/ | architecture, design review, run results, CPU time and design notes |
 
