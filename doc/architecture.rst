@@ -134,7 +134,7 @@ node                reset         start               full scale (150 fF)
 in (virtual gnd)    Vtrip         Vtrip               Vtrip
 col                 Vtrip         0.30 V + Vgs        0.30 V + Vgs + 0.46 V
 fol, holds, out     Vtrip - Vgs   0.30 V              0.75 V
-reference hold      .             vref - injection    .
+reference hold      .             vref + injection    .
 ==================  ============  ==================  ==========================
 
 Vtrip is 0.58 to 0.66 V over the corners, and Vgs of the follower about 0.5 V, so col spans about 0.8 to
@@ -146,13 +146,16 @@ Trim
 
 The gain and the start level are trimmed per column, in that order, because the offset step scales with
 Cf. The tester reads the scribe-line monitor (35 U) with its capacitance meter, reads the two reference
-pixels at nominal codes (gain 8, offset 7), computes the gain code, sets it and reads the references again,
-taking the neighbouring code when it is closer. The target carries the electrode's series compression,
+pixels at nominal codes (gain 8, offset 7), computes the gain code, sets it and reads the references again.
+It reads the neighbouring code as well when the error exceeds 0.4 of the predicted step, and keeps the
+closer of the two. The target carries the electrode's series compression,
 Csol over (1 + Csol / 5 pF), which lowers the best-fit slope over 10 to 150 fF by 3.1%. The tester then
 reads the start level at offset codes 0 and 6 (a read with the excitation stopped), sets the nearest code
 and reads again, taking the neighbour when it lands closer. It sees the start level only through the
-buffer, where a 0.30 V hold reads about 50 mV higher (charge sharing with the precharged buffer input
-and the read pedestal), so it aims the output at 0.35 V. A computed code outside 0 to 15, or a reading outside its window, fails
+buffer, in a read with the excitation stopped, where a hold that starts a normal read at 0.30 V reads
+within about 10 mV of 0.30 V (the read pedestal and charge sharing with the precharged buffer input,
+against the residue of the excitation's rising edge in reset), so it aims the output at 0.30 V. A
+computed code outside 0 to 15, or a reading outside its window, fails
 the trim with an error and sets nothing. The trim runs once for each process corner at 1.80 V and 27 C;
 its codes are then frozen while the supply and temperature move to the corner's own.
 
@@ -203,7 +206,7 @@ trim          command (make trim)      monitor, two reference reads, codes, veri
                                        reads at the corner's supply and temperature               start_untrimmed_v, codes
 mismatch      command                  gain trim on the sample's own reference pixels, then the   sens_mv_per_ff (end points), reference_error_pct,
                                        sensing pixel at Csol 10 and 150 fF, per mismatch sample   gain_code
-offset        command                  start level at offset codes 8 (nominal) and 0, the         start_v, start_untrimmed_v
+offset        command                  start level at offset codes 0 and 6, the               start_v, start_untrimmed_v
                                        computed code and its neighbour, per mismatch sample
 noise         deck and Python post     .noise of the tracking path at fol (filtered into the      out_mv_rms, with its parts
                                        hold) and of one buffer read at out, kT/C of both holds
@@ -304,5 +307,4 @@ fast     41.43           68.94            1.664
 Not built yet
 -------------
 
-The real-number model, the sequencer and its flow, and the layout of the pixel core are later work. Until
-the core is drawn, the rows that the specification holds on the extracted core are run on the schematic.
+The real-number model, the sequencer and its flow are later work.

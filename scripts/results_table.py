@@ -35,6 +35,14 @@ def bound(spec):
     return ", ".join(parts)
 
 
+# what each bench simulates: the channel-level benches instantiate the drawn pixel core, extracted
+NETLISTS = {
+    "channel": "extracted core", "trim": "extracted core", "mismatch": "extracted core",
+    "offset": "extracted core", "noise": "extracted core", "buffer": "schematic",
+    "integrator": "row 0 schematic, idle rows extracted",
+}
+
+
 def verdicts():
     """Each row's verdict as signoff gave it: its item's status, or for a stretch row its note."""
     spec = json.loads(REPORT.read_text())["checks"]["spec"]
@@ -63,12 +71,14 @@ def main():
     specs = limits()
 
     lines = [START, "",
-             "Figures from `signoff run signoff/errcap.toml` on the schematic netlists (the pixel core is",
-             "not drawn yet), as run by `.ci/run`. Each value is the range over the corners and samples that",
+             "Figures from `signoff run signoff/errcap.toml`, as run by `.ci/run`. The pixel cores are the drawn",
+             "core, extracted with its wiring capacitance; the other blocks are schematics with estimated wire",
+             "loads. The netlist column says which. Each value is the range over the corners and samples that",
              "the row names; the verdict is signoff's. An open row stands in signoff/pending with its reason.",
              "The noise figure is an estimate: .noise of the tracking path and of the buffer read, plus the",
-             "sampled kT/C of both holds.", "",
-             "| row | figure | limit | measured | unit | where | signoff verdict |", "|---|---|---|---|---|---|---|"]
+             "sampled kT/C of both holds and of the buffer input's precharge.", "",
+             "| row | figure | limit | measured | unit | where | netlist | signoff verdict |",
+             "|---|---|---|---|---|---|---|---|"]
     for name, spec in specs.items():
         found = values.get(name, [])
         if found:
@@ -85,8 +95,9 @@ def main():
         else:
             measured, where = "not measured", ""
         verdict = judged.get(name, "not judged")
+        netlist = NETLISTS.get(spec["figure"].split(".")[0], "") if found else ""
         lines.append(f"| {name} | {spec['figure']} | {bound(spec)} | {measured} | {spec.get('unit', '')} | {where} "
-                     f"| {verdict} |")
+                     f"| {netlist} | {verdict} |")
     lines += ["", END]
 
     readme = ROOT / "README.md"

@@ -67,12 +67,12 @@ C {lab_pin.sym} 20 430 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 400 0 0 {name=l35 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 400 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {5 uA into the pixel pfet replica} 130 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MP5 L=0.35 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.131818 nrs=0.131818 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MP5 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 430 0 1 {name=l38 sig_type=std_logic lab=vbpix}
 C {lab_pin.sym} 580 400 0 0 {name=l39 sig_type=std_logic lab=vbpix}
 C {lab_pin.sym} 620 400 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {replica of the pixel input pfet at 1/22 of its width, about 76 uA a pixel} 730 380 0 0 0.2 0.2 {}
+T {replica of the pixel input pfet at 1/24 of its width, about 84 uA a pixel} 730 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MP6 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 430 0 1 {name=l42 sig_type=std_logic lab=vfb}
@@ -85,3 +85,15 @@ C {lab_pin.sym} 1820 430 0 1 {name=l46 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1780 400 0 0 {name=l47 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 1820 400 0 1 {name=l48 sig_type=std_logic lab=vref}
 T {follower at 1/8 in its own p-well: vfb is vref plus the follower's Vgs} 1930 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP7 L=5 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 630 0 1 {name=l50 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=l51 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 20 600 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {about 0.5 pF from vcp to vdd filters the diodes' noise above 20 MHz; more would slow the bias at power-up} 130 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MN9 L=5 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 630 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 600 0 0 {name=l55 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 620 600 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {about 0.5 pF from vcn to vss, for the same reason} 730 580 0 0 0.2 0.2 {}

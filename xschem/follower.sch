@@ -43,7 +43,7 @@ C {lab_pin.sym} 620 230 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l21 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 620 200 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {about 1.7 pF, keeps the noise of the bias diode out of the sinks above about 10 MHz} 730 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CF model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CF model=cap_mim_m3_1 W=13.95 L=13.95 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l23 sig_type=std_logic lab=fol}
 C {lab_pin.sym} 1200 230 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {300 fF band-limits the follower and sink noise that reaches the holds, at under 1 ns of signal settling} 1330 180 0 0 0.2 0.2 {}
+T {400 fF band-limits the follower and sink noise that reaches the holds, at about 1 ns of signal settling} 1330 180 0 0 0.2 0.2 {}

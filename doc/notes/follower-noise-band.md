@@ -44,3 +44,22 @@ CF grew to 300 fF and the sink filter capacitor to 1.7 pF (about 10 MHz).
 The hold pedestal is unchanged, because the sample-and-hold cell is unchanged (review bench hold_pedestal, at most 2.25 mV over 0.30 to 0.75 V).
 
 The 0.55 mV aim is met at 27 C and missed at 85 C. The buffer reads (0.267 mV) and the kT/C of the two 100 fF holds (0.314 mV) alone take 0.42 mV at 85 C, so 0.55 mV would leave the tracking path 0.36 mV. The class-AB output stage left the buffer read noise unchanged (0.2669 against 0.2662 mV at 85 C), and the first stage, which carries about 60% of it (pair, degeneration and folding sources), was not changed.
+
+## Attempt 3
+
+With the pixel core drawn and extracted, and the cascode-gate diodes at 10 uA, the estimate read 0.5437 mV
+at 27 C and 0.5975 mV at 85 C, 0.4% inside the limit (signoff run, tt). A per-device breakdown of the
+tracking path at 85 C, weighted by the hold transfer and the correlated double sample (exploratory run),
+gave the integrator's input nfet 31% and input pfet 13%, the follower 19%, its sinks 19% and the
+cascode-gate bias 9%. CF grew to 600 fF (a MIM of 17.2 um) and the bias cell got about 0.5 pF of MOS
+capacitance on vcn and on vcp, which filters the diodes' noise above about 20 MHz and still lets the
+bias settle within the benches' 200 ns from power-up.
+
+| figure | attempt 3 |
+|---|---|
+| noise out_mv_rms, 85 C | 0.5633 |
+| track_cds_mv_rms, 85 C | 0.3656 |
+| channel settle_ns, fast | 23.23 (22.38 before) |
+
+The bias capacitors alone gave 0.5891 mV and a follower capacitor of 450 fF alone 0.5826 mV. Three of the
+three attempts are used.

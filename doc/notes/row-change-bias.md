@@ -12,3 +12,6 @@ much that the benches' reads, which start 200 ns after the supply ramp, saw a co
 instead of 85 uA. They were removed. Both cascode-gate diodes now run at 10 uA with four times their
 width, so vcp and vcn keep their levels at a quarter of the impedance, and settling at tt after a row
 change reads 21.7 ns (channel bench, schematic). The bias cell draws 15 uA more.
+
+The bias cell now carries about 0.5 pF of MOS capacitance on vcn and vcp for noise (see the note on the
+follower's noise band). At 10 uA the lines still settle within the benches' first read after power-up.
