@@ -202,8 +202,9 @@ bench         kind                     runs                                     
 ============  =======================  =========================================================  =============================================
 channel       deck and Python post     a read of row 31, then the measured read of row 0, at      raw_sens_mv_per_ff, settle_ns, idd_ua and
                                        nominal codes, Csol 150 and 10 fF                          each block's share
-trim          command (make trim)      monitor, two reference reads, codes, verify, five Csol     sens_mv_per_ff, inl_pct_fs, start_v,
-                                       reads at the corner's supply and temperature               start_untrimmed_v, codes
+trim          command (make trim)      monitor, reference reads (rows 30 and 31 in one scan),     sens_mv_per_ff, inl_pct_fs, start_v,
+                                       codes, verify, five Csol reads at the corner's supply      start_untrimmed_v (interpolated from the
+                                       and temperature                                            reads at offset codes 0 and 6), codes
 mismatch      command                  gain trim on the sample's own reference pixels, then the   sens_mv_per_ff (end points), reference_error_pct,
                                        sensing pixel at Csol 10 and 150 fF, per mismatch sample   gain_code
 offset        command                  start level at offset codes 0 and 6, the               start_v, start_untrimmed_v

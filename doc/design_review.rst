@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who read only the requirements and the plan, and
 again after the architecture changed (the rows marked R). A second reading of the plan found the cases
-marked S. Every case below was worked in numbers; the last column names the run that shows the fix.
+marked S. A review of the first cut's netlists, benches and waveforms, with extra runs at cases the
+project did not run, found the cases marked D. Every case below was worked in numbers; the last column
+names the run that shows the fix.
 Results of the review runs are in ``doc/review_results.rst`` (``make review``); locked rows are run by
 ``signoff run``.
 
@@ -172,3 +174,109 @@ breaks.
      - minor
      - The budget is the specification's 30 ns (15 ns stretch).
      - channel settle_ns.
+   * - D1
+     - The integrator's loop gain at 100 kHz fell from 38 to 44 dB at tt and fast to 24 to 26 dB at slow,
+       so the trimmed sensitivity drifted with supply and temperature after the trim (2.915 mV/fF at 1.71 V
+       and 0 C).
+     - serious
+     - The ncascode gate floated: its minimum nfet select gate had 0.64 V of drive at 1.71 V and 0 C. The
+       ncascode is nfet_01v8_lvt (W 8, L 0.5) with vcn from an lvt diode, the select gate an lvt nfet of
+       W 1 with a pfet half, and the pcascode L 0.5 (doc/notes/cascode-gate-float.md). The bench prints
+       lf_loop_gain_db. It reads 40.6 dB or more at every corner and at three crossings, and 37.5 dB at
+       ss with the capacitors low, below the 40 dB aim, because the pfet side has 0.42 V for two devices
+       with col at 1.3 V and 1.71 V; a wider pcascode would load the column and cost settling.
+     - integrator bench (signoff run, three corners); ``make crossings`` (doc/crossings.rst).
+   * - D2
+     - A mismatch run of the trim read the sensing pixel 2.78 to 3.03 mV/fF after the trim on its own
+       references (four of six below 2.91); xn followed col at 0.33 V/V.
+     - serious
+     - Two causes. The floating ncascode gate of D1 let xn follow col, so the input nfet's gate-drain
+       capacitance added about 2 fF of feedback capacitance that depended on the sample's select gate.
+       The benches also read within 0.5 us of power-up, when about 0.4 V stood across Csol and Rsol fed
+       40 nA into the virtual ground, which lowered every sensing slope by 0.9% against its references;
+       row 0's input now starts at a typical trip point (doc/notes/electrode-start-state.md). The locked
+       row sensitivity_mismatch is run by the mismatch bench: a gain trim on each sample's references,
+       then the sensing pixel's end-point slope at the frozen codes.
+     - mismatch bench, five samples in CI; ``make mismatch``, twelve samples of another draw
+       (doc/mismatch.rst).
+   * - D3
+     - The gain trim had no margin in range or step: the fast corner needed code 15 and still read
+       +1.5%, and the step was 3.7 to 4.3% of Cf.
+     - serious
+     - The gain units are their own cell of 1.33 um (LSB 2.19 fF), and Cf0 (two MIMs of 3.08 um with the
+       3.5 fF of the drawn wiring) is centred so that the corners and crossings need codes 2 to 13. The
+       step the spread of Cf0 requires is 2.9% with the capacitors low, 3.7% at tt and 4.6% with them
+       high, so the quantisation alone can leave 2.3% there, and the 2% aim can be missed at that corner.
+       The systematic difference between reference and sensing pixels was the bench start state of D2;
+       with it removed the sensing pixel reads the references' slope times the compression within 0.1%,
+       and the target carries no further term.
+     - trim bench (three corners); ``make crossings`` trims at four crossings; review gain_step.
+   * - D4
+     - Noise read 0.63 and 0.68 mV against 0.6 (tt, 27 and 85 C).
+     - serious
+     - Three recorded attempts (doc/notes/follower-noise-band.md): a MIM on the follower output and an RC
+       filter on the follower's sink gates band-limit what reaches the holds, and MOS capacitors on vcn and
+       vcp filter the cascode-gate bias. The buffer's class-AB output stage freed 35 uA (doc/notes/
+       buffer-class-ab.md), part of which the pixel now draws for settling. The estimate also counts the
+       kT/C that the buffer input's precharge leaves, shared with the hold it reads.
+     - noise bench at 27 and 85 C (signoff run).
+   * - D5
+     - The integrator's stability was shown only in its integrating loop; the reset loop, in tied to col
+       with the column load, read 54.6 deg at slow once it was probed.
+     - moderate
+     - The reset gate's far end is its own port (rs, tied to col in pixel_core) so the bench breaks the
+       reset loop with a second probe; the reset gate's nfet half is nfet_01v8_lvt of W 2
+       (doc/notes/reset-loop-margin.md). pm_deg reports the worse of the two loops.
+     - integrator bench, integrate_pm_deg and reset_pm_deg (signoff run, crossings).
+   * - D6
+     - The channel bench read one row twice, so a row change was never judged; with row 0 after row 1,
+       settling at slow took 19.7 ns against 15.5 ns.
+     - moderate
+     - Every measured read in the channel, trim, mismatch and offset benches follows a read of the row
+       before it in scan order. The woken pixel's cascode gates take about 60 fC from vcp and vcn, which
+       2.5 uA diodes restored only after the read; both diodes now run at 10 uA
+       (doc/notes/row-change-bias.md).
+     - channel bench settle_ns (signoff run); tester reads.
+   * - R9
+     - With ff transistors and the capacitors high the target falls mid-step between codes 1 and 2, a
+       quantisation of 2.33 to 2.41%, and with the other terms of the sensitivity budget the total reaches
+       3.3% of the 3% row.
+     - moderate
+     - No change. A smaller gain unit (1.22 um) would cut the worst half-step to 2.1% but would need codes
+       0.8 to 14.1, leaving no code to spare for mismatch. The trim bench measures every term together:
+       the trimmed sensitivity is within 1.6% at the three corners and within the figures of
+       doc/crossings.rst at the crossings.
+     - trim bench; ``make crossings``.
+   * - R10
+     - The tester aimed the output at 0.35 V, and with the offset step of 21.8 mV at capacitor-high half
+       the trims could land above 0.35 V.
+     - serious
+     - start_v is the signal hold before the excitation edge. The tester's read shift was calibrated again
+       on the extracted core at the three corners (now zero), so it aims the output at 0.30 V; trimmed
+       start levels are within 0.325 V at the corners and over the mismatch run.
+     - trim and offset benches (signoff run).
+   * - R11
+     - A bench switch that emptied Csol until 3 ns before the excitation rose put 5 pF on the input in
+       reset, which the reset loop needed about 40 ns to charge.
+     - moderate
+     - The switch is gone; row 0's input starts at 0.6 V by an initial condition, so it barely moves at its
+       reset and Csol holds no DC voltage at the read.
+     - trim bench sensing against reference slope (doc/notes/electrode-start-state.md).
+   * - R12
+     - The reset loop's margin depends on the reset gate's resistance into the input, which the plan did
+       not size; at 10 kOhm the margin would be 19 to 34 deg.
+     - moderate
+     - The gate is an lvt nfet of W 2 with a pfet half (D5); the bench measures the reset loop.
+     - integrator bench reset_pm_deg, 69 deg or more at the corners and crossings.
+   * - R13
+     - The buffer's class-AB output stage is biased from vpre through the lvt nfet's threshold, so its
+       quiescent current moves from 0.68 to 1.66 of typical and the phase margin could fall near 55 deg.
+     - moderate
+     - No change: the buffer bench reads 60.9 deg at worst at the corners and 60.6 deg at the crossings.
+     - buffer bench pm_deg (signoff run, crossings).
+   * - R14
+     - The buffer only ever sees a step from vpre, not a true 450 mV step, and a true step would miss 40 ns.
+     - moderate
+     - No change: every read in operation starts from the precharge, and the bench reads the far hold after
+       the near one through that precharge, as the channel does. The row is held on that sequence.
+     - buffer bench settle_ns.

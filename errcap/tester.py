@@ -141,39 +141,53 @@ class Bench:
         return self.measures(output, ["capacitance"])["capacitance"]
 
     def read(self, name, conditions, row, gain, offset, csol=80e-15, excitation=True, probes=()):
-        key = (conditions, row, gain, offset, csol, excitation, tuple(probes))
-        if key not in self.reads:
-            self.reads[key] = self.simulate(name, conditions, row, gain, offset, csol, excitation, probes)
-        return self.reads[key]
+        return self.scan(name, conditions, (row,), gain, offset, csol, excitation, probes)[0]
 
-    def simulate(self, name, conditions, row, gain, offset, csol, excitation, probes):
-        # the read follows power-up and a read of the previous row, in which the bias settles
-        at_reference, at_signal = (PREROLL + at for at in timing.reading_times(0))
-        before_edge = PREROLL + timing.excitation_edge(0) - 1e-9
+    def scan(self, name, conditions, rows, gain, offset, csol=80e-15, excitation=True, probes=()):
+        """Reads of consecutive rows in scan order, in one run; a row is read once for each set of codes."""
+        keys = [(conditions, row, gain, offset, csol, excitation, tuple(probes)) for row in rows]
+        if any(key not in self.reads for key in keys):
+            for key, read in zip(keys, self.simulate(name, conditions, rows, gain, offset, csol, excitation, probes)):
+                self.reads[key] = read
+        return [self.reads[key] for key in keys]
+
+    def simulate(self, name, conditions, rows, gain, offset, csol, excitation, probes):
+        if not 1 <= len(rows) <= 2 or any((b - a) % ROWS != 1 for a, b in zip(rows, rows[1:])):
+            raise SimulationError(f"rows {rows} are not one row or two in scan order")
+
+        # the reads follow power-up and a read of the previous row, in which the bias settles
         saved = ["v(out)", "v(xchannel.xhsig.hold)"]
-        extra = []
-        for probe, expression in probes:
-            saved += re.findall(r"v\([^)]*\)", expression)
-            extra += [f"let {probe}_wave = {expression}", f"meas tran {probe} find {probe}_wave at={before_edge:.6g}"]
+        lines, names = [], []
+        for index in range(len(rows)):
+            start = PREROLL + index * timing.READ
+            at_reference, at_signal = (start + at for at in timing.reading_times(0))
+            before_edge = start + timing.excitation_edge(0) - 1e-9
+            lines += [f"meas tran out_reference{index} find v(out) at={at_reference:.6g}",
+                      f"meas tran out_signal{index} find v(out) at={at_signal:.6g}",
+                      f"meas tran hold_start{index} find v(xchannel.xhsig.hold) at={before_edge:.6g}"]
+            names += [f"out_reference{index}", f"out_signal{index}", f"hold_start{index}"]
+            for probe, expression in probes:
+                saved += re.findall(r"v\([^)]*\)", expression)
+                lines += [f"let {probe}{index}_wave = {expression}",
+                          f"meas tran {probe}{index} find {probe}{index}_wave at={before_edge:.6g}"]
+                names.append(f"{probe}{index}")
+        next_row = rows[1] if len(rows) > 1 else -1
         body = "\n".join([
             ".option klu",
-            f".param selected_row={row} previous_row={(row - 1) % ROWS} row_change={PREROLL:.6g}",
-            f".param gain_code={gain} offset_code={offset} csol={csol:.6g}",
+            f".param selected_row={rows[0]} previous_row={(rows[0] - 1) % ROWS} next_row={next_row}",
+            f".param row_change={PREROLL:.6g} gain_code={gain} offset_code={offset} csol={csol:.6g}",
             f".param excitation={0.2 if excitation else 0} preroll={PREROLL:.6g}",
             ".control",
             "save " + " ".join(dict.fromkeys(saved)),
             f"tran 0.5n {at_signal + 1e-9:.6g} uic",
-            f"meas tran out_reference find v(out) at={at_reference:.6g}",
-            f"meas tran out_signal find v(out) at={at_signal:.6g}",
-            f"meas tran hold_start find v(xchannel.xhsig.hold) at={before_edge:.6g}",
-            *extra,
+            *lines,
             ".endc",
         ])
-        names = ["out_reference", "out_signal", "hold_start"] + [probe for probe, _ in probes]
         values = self.measures(self.run(name, conditions, body), names)
-        return Read(reading=values["out_signal"] - values["out_reference"],
-                    signal=values["out_signal"], start=values["hold_start"],
-                    probed={probe: values[probe] for probe, _ in probes})
+        return [Read(reading=values[f"out_signal{index}"] - values[f"out_reference{index}"],
+                     signal=values[f"out_signal{index}"], start=values[f"hold_start{index}"],
+                     probed={probe: values[f"{probe}{index}"] for probe, _ in probes})
+                for index in range(len(rows))]
 
 
 def log(message):
@@ -182,8 +196,9 @@ def log(message):
 
 def reference_slope(bench, conditions, unit, gain, offset):
     points = []
-    for row, units in REFERENCE_ROWS:
-        read = bench.read(f"reference{row}_g{gain}", conditions, row, gain, offset)
+    rows = tuple(row for row, _ in REFERENCE_ROWS)
+    reads = bench.scan(f"references_g{gain}", conditions, rows, gain, offset)
+    for (row, units), read in zip(REFERENCE_ROWS, reads):
         check_window(f"reference row {row} reading", read.reading, *REFERENCE_WINDOW)
         points.append((units * unit, read.reading))
         log(f"row {row} ({units} U): reading {read.reading * 1e3:.2f} mV")
@@ -235,6 +250,14 @@ def trim(bench):
     return gain, offset
 
 
+def untrimmed_start(bench, conditions, gain):
+    # the nominal code's level, interpolated from the offset trim's reads at codes 0 and OFFSET_PROBE;
+    # the step is linear within a few mV, and a read of its own would not fit the CI budget
+    at_zero = start_hold(bench, conditions, gain, 0)
+    at_probe = start_hold(bench, conditions, gain, OFFSET_PROBE)
+    return at_zero + (at_probe - at_zero) * NOMINAL_OFFSET / OFFSET_PROBE
+
+
 def trim_offset(bench, conditions, gain):
     at_zero = start_level(bench, conditions, gain, 0)
     at_probe = start_level(bench, conditions, gain, OFFSET_PROBE)
@@ -283,8 +306,8 @@ def environment():
 
 def main_trim():
     bench, corner = environment()
-    untrimmed = bench.read("untrimmed", corner, SENSING_ROW, NOMINAL_GAIN, NOMINAL_OFFSET, excitation=False)
     gain, offset = trim(bench)
+    untrimmed = untrimmed_start(bench, Conditions(TRIM_SUPPLY, TRIM_TEMP), gain)
 
     # the codes are frozen; the part now runs at the corner's own supply and temperature
     slope, inl, start, reference = sweep(bench, corner, gain, offset)
@@ -292,7 +315,7 @@ def main_trim():
     print(f"inl_pct_fs = {inl:.4f}")
     print(f"start_v = {start:.4f}")
     print(f"reference_v = {reference:.4f}")
-    print(f"start_untrimmed_v = {untrimmed.start:.4f}")
+    print(f"start_untrimmed_v = {untrimmed:.4f}")
     print(f"gain_code = {gain}")
     print(f"offset_code = {offset}")
     print(f"simulations = {bench.runs}")
@@ -317,13 +340,8 @@ def main_offset():
     bench, corner = environment()
     offset, _ = trim_offset(bench, corner, NOMINAL_GAIN)
 
-    # the nominal code's level, interpolated from the trim's reads at codes 0 and OFFSET_PROBE; the
-    # step is linear within a few mV, and a fifth read a sample would not fit the CI budget
-    at_zero = start_hold(bench, corner, NOMINAL_GAIN, 0)
-    at_probe = start_hold(bench, corner, NOMINAL_GAIN, OFFSET_PROBE)
-    untrimmed = at_zero + (at_probe - at_zero) * NOMINAL_OFFSET / OFFSET_PROBE
     print(f"start_v = {start_hold(bench, corner, NOMINAL_GAIN, offset):.4f}")
-    print(f"start_untrimmed_v = {untrimmed:.4f}")
+    print(f"start_untrimmed_v = {untrimmed_start(bench, corner, NOMINAL_GAIN):.4f}")
     print(f"offset_code = {offset}")
 
 

@@ -26,7 +26,7 @@ def sample_figures(folder):
 
 def main(samples, draw):
     command = ["signoff", "sim", "signoff/errcap.toml", "mismatch", "--corner", "tt", "--samples", str(samples),
-               "--seed", str(draw), "--out", str(OUT)]
+               "--seed", str(draw), "--out", str(OUT), "-j", "3"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout, result.stderr, sep="", end="")
 

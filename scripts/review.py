@@ -32,6 +32,7 @@ CROSSING_RUNS = [
     ("follower_gain", "review/crossings.toml", "follower", {"gain_min": (0.95, None)}),
     ("hold_pedestal", "review/crossings.toml", "sample_hold", {}),
     ("buffer", "review/crossings.toml", "buffer", {"settle_ns": (None, 40), "pm_deg": (55, None)}),
+    ("buffer_dc", "review/crossings.toml", "buffer", {}),
     ("drivers", "review/crossings.toml", "row_driver, code_driver", {}),
     ("channel", "review/crossings.toml", "channel", {"raw_sens_mv_per_ff": (2.25, 3.75), "settle_ns": (None, 30)}),
     ("trim", "review/crossings.toml", "channel and tester", {"sens_mv_per_ff": (2.91, 3.09), "inl_pct_fs": (None, 1.0),

@@ -62,22 +62,26 @@ sampled kT/C of both holds.
 
 ## Getting started
 
-The project needs ngspice, xschem, GNU make, Python 3.11 with numpy and pytest, the SKY130 PDK from
-open_pdks (sky130A under `$PDK_ROOT`), and the sign-off command `signoff`, which judges every row of the
-specification. Only a last line of SIGNOFF PASS from `signoff` is a sign-off; SIGNOFF OPEN means that
+The project needs ngspice, xschem, Magic, netgen, KLayout, GNU make, Python 3.11 with numpy and pytest,
+the SKY130 PDK from open_pdks (sky130A under `$PDK_ROOT`), and the sign-off command `signoff`, which judges
+every row of the specification. Only a last line of SIGNOFF PASS from `signoff` is a sign-off; SIGNOFF OPEN means that
 every failing item is on the pending list (signoff/pending).
 
 On a fresh machine with those tools and `PDK_ROOT` set, two commands do the work:
 
 ```
+make layout   # the drawn pixel core, from its Magic script
 make trim     # netlists, then the production trim of one column at the typical corner
 make test     # netlists and the Python tests
 ```
 
 `make trim CORNER=slow` trims at another corner, `make sim BENCH=channel CORNER=tt` runs one bench at one
 corner, and `make review` runs the design-review benches at the three corners and writes
-doc/review_results.rst. Continuous integration (`.ci/run`) builds the netlists, runs `make test`, runs
-`signoff run` on every configuration in signoff/ and prints signoff/pending.
+doc/review_results.rst. `make crossings` runs each block's shortest bench and the trim at the crossings of
+the specification's ranges (doc/crossings.rst), and `make mismatch` runs the mismatch bench over twelve
+samples of another draw (doc/mismatch.rst); both take longer than CI allows. Continuous integration
+(`.ci/run`) builds the netlists and the layout, runs `make test`, runs `signoff run` on every
+configuration in signoff/ and prints signoff/pending.
 
 ## Layout of the repository
 

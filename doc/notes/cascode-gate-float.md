@@ -16,6 +16,8 @@ select gate had about 0.75 V of drive, which a high-threshold sample loses.
 
 The ncascode is now nfet_01v8_lvt (W 8, L 0.5), so vcn comes down to about 1.0 V. vcn is set by an lvt
 diode of the cascode's type (W 1.68, L 4, 10 uA), and the select gate is an lvt nfet of W 1 with a pfet
-half. xn now sits at 0.23 to 0.27 V over the corners, gn follows col by less than 1e-3, and the loop gain
-at 100 kHz is 40.7 dB at slow, 43.3 dB at tt and 40.9 dB at fast (integrator bench, worst of Csol 10
-and 150 fF and both column levels, schematic).
+half. With the ideal vcn of an exploratory run swept from 0.85 to 1.05 V, xn sat at 0.12 to 0.33 V over
+the corners and the loop gain at 100 kHz peaked near vcn of 1.0 V, which the diode gives at the slow
+corner. The pcascode went to L 0.5 as well, for gain with col at 1.3 V. The integrator bench now reads
+the loop gain at 100 kHz as lf_loop_gain_db; the figures at the corners and crossings are in the design
+review's results (doc/review_results.rst and doc/crossings.rst).
