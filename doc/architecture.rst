@@ -42,7 +42,7 @@ inner nets of instance x named x_net as an extraction would name them.
      - class-AB inverter: nfet_01v8_lvt input driven from ``in``, pfet_01v8 input whose gate ``gp`` is coupled to ``in`` by a 24 U MIM and set to vbpix during reset; nfet_01v8_lvt and pfet_01v8 cascodes (L 0.5) with drains on col; reset transmission gate from in to rs, which pixel_core ties to col, so that a bench can break the reset loop; row-select switches tie the cascode gates to vcn and vcp when selected and to vss and vdd when idle
      - in, col, rst_row, rst_row_b, sel, sel_b, vcn, vcp, vbpix, vdd, vss, rs
    * - gain_trim
-     - Cf0 (two MIMs of 3.21 um, about 45 fF) from in to the pixel node fb; four units from in to fb or vss, built from a gain unit Ug of 1.33 um (LSB of two Ug in series, then 1, 2 and 4 Ug); the connect gate from fb to col (con); the reset gate from fb to vfb (rst_row)
+     - Cf0 (two MIMs of 3.08 um, about 42 fF, centred with the 3.5 fF of drawn wiring from in and fb to col) from in to the pixel node fb; four units from in to fb or vss, built from a gain unit Ug of 1.33 um (LSB of two Ug in series, then 1, 2 and 4 Ug); the connect gate from fb to col (con); the reset gate from fb to vfb (rst_row)
      - in, fb, col, con, con_b, g[3:0], g_b[3:0], rst_row, rst_row_b, vfb, vdd, vss
    * - offset_trim
      - four binary units on in (LSB of two U in series, then 1, 2 and 4 U), each plate with an nfet switch to vaux (up) and one to vss (dn)
@@ -54,7 +54,7 @@ inner nets of instance x named x_net as an extraction would name them.
      - buffered gain code and non-overlapping offset plate phases up = inj and o, dn = not up
      - g_in[3:0], o_in[3:0], inj, g[3:0], g_b[3:0], up[3:0], dn[3:0], vdd, vss
    * - follower
-     - nfet_01v8_lvt W 40 L 1 from col to fol in an isolated p-well with its body on fol, and its 20 uA nfet_01v8 sink mirrored from the bias diode through an RC filter (vbf); a 300 fF MIM on fol band-limits the noise that reaches the holds
+     - nfet_01v8_lvt W 40 L 1 from col to fol in an isolated p-well with its body on fol, and its 20 uA nfet_01v8 sink mirrored from the bias diode through an RC filter (vbf); a 400 fF MIM on fol band-limits the noise that reaches the holds
      - col, fol, vbn, vdd, vss
    * - sample_hold
      - sampling transmission gate, 100 fF hold MIM to vss, read transmission gate to the buffer input, its own phase inverters
@@ -63,7 +63,7 @@ inner nets of instance x named x_net as an extraction would name them.
      - unity-gain two-stage Miller amplifier: pfet input pair with its n-well on the pair's sources folded into a cascoded nfet mirror on triode degeneration, class-AB second stage (nfet_01v8_lvt, and a pfet whose gate is coupled to the first-stage output by a MIM and reset to vbp during precharge), MIM Miller capacitor with an lvt triode MOS in series; precharge of the input, the output and the first-stage output to vpre before each read
      - bufin, out, pre, vpre, vbp, vdd, vss
    * - bias
-     - nfet diode for the bench current (vbn), pfet diode (vbp), cascode gate voltages vcn (an lvt diode of the ncascode's type) and vcp (a long pfet diode), each at 10 uA so that they recover within a reset after a row change, the pixel pfet bias vbpix (a replica of the pixel input pfet at 1/22 of its width), and vfb, a diode-connected replica of the follower at one eighth of its current with its source on vref
+     - nfet diode for the bench current (vbn), pfet diode (vbp), cascode gate voltages vcn (an lvt diode of the ncascode's type) and vcp (a long pfet diode), each at 10 uA so that they recover within a reset after a row change and each with about 0.5 pF of MOS capacitance against noise, the pixel pfet bias vbpix (a replica of the pixel input pfet at 1/24 of its width), and vfb, a diode-connected replica of the follower at one eighth of its current with its source on vref
      - ibias, vref, vbp, vcn, vcp, vbpix, vfb, vdd, vss
    * - refcaps
      - 25 fF (7 U) and 125 fF (35 U) from exc to the inputs of rows 30 and 31, and the 35 U scribe-line monitor
@@ -83,7 +83,7 @@ MIM model adds 0.15 um plus or minus 0.095 um to the width and to the length, on
 of 11.5%, so U moves by +28% and -23% between the capacitor corners (4.46 fF at slow, 2.67 fF at fast). A
 feedback capacitor of 14 U would move the untrimmed sensitivity by the same amount, which is as wide as
 the window of 2.25 to 3.75 mV/fF that the untrimmed function must meet. Cf0 is therefore two large MIMs
-(3.21 um, 22.6 fF each at tt), which move by +18% and -16%.
+(3.08 um, 20.8 fF each at tt), which move by about +18% and -16%.
 
 The gain code must then cover the spread of the feedback capacitor that the target needs, relative to
 Cf0, over every process and capacitor corner and their crossings: the trim bench needs 57.4 to 60.0 fF
@@ -168,9 +168,9 @@ Budgets
 =======================  ===================================================================================
 item                     budget
 =======================  ===================================================================================
-supply current at tt     column 84 (the selected integrator's 76 and the drivers), follower and holds 19,
-                         buffer at most 135, bias 58 including the bench's 20; at most 350 uA (the channel
-                         bench prints each share)
+supply current at tt     column 107 (the selected integrator's 84 and the drivers), follower and holds 19,
+                         buffer 130, bias 58 including the bench's 20; at most 350 uA (the channel bench
+                         prints each share)
 integrator settling      crossover of 40 to 90 MHz with the full column, so the 1% settling of the signal
                          hold takes at most 30 ns after the excitation edge (15 ns stretch); an idle pixel
                          loads col by about 25 fF, most of it the pcascode's gate overlap
@@ -185,7 +185,8 @@ hold pedestal            difference between the two holds at most 3 mV over the 
 read memory              a read of a fresh sample after a read of the far level agrees within 1 mV
 noise at the output      the two samples of the tracking path and the two buffer reads, each taken as the
                          difference of two samples of its .noise spectrum (55 and 45 ns apart), plus kT/C
-                         of both holds, at most 0.6 mV; for white noise the difference counts each path
+                         of both holds and the kT/C of the buffer input's precharge shared with the hold
+                         it reads, twice, at most 0.6 mV; for white noise the difference counts each path
                          twice
 sensitivity error        gain-trim quantisation up to 1.5% at the capacitor-low corner and 2.3% at the
                          capacitor-high corner, references against monitor 0.3%, reference against sensing
@@ -253,11 +254,11 @@ the two blocks mirror each other exactly. A ring of dummy units with both plates
 array. The trim switches sit in three rows under the array, among the row lines.
 
 The integrator fills the left half. C1 (24 units of 1.17 um in 4 columns and 6 rows) lies over the input
-pfet at the top left, and Cf0 (two MIMs of 3.21 um, side by side) lies at the top, above the pfet cascode.
+pfet at the top left, and Cf0 (two MIMs of 3.08 um, side by side) lies at the top, above the pfet cascode.
 The input pfet MP1 and its cascode MP2 share one row and one well, with taps along its top edge. Below it,
 the input nfet MN1 and its cascode MN2 stand to the right, and the row of small switches (the gp reset and
-the cascode gate selects) stands to the left. The side of Cf0 is one variable of the script, and both DRC
-decks also pass with sides of 3.11 and 3.31 um.
+the cascode gate selects) stands to the left. The side of Cf0 is one variable of the script; Magic's DRC also reads zero errors with sides of
+2.98 and 3.18 um (KLayout's deck was not run at those sides).
 
 col crosses the cell as one metal2 line from the bottom edge to the top edge at x = 20.30 um, between the
 integrator and the array. The drains of MP2 and MN2 strap straight onto it. The reset gates of in and fb

@@ -1,27 +1,28 @@
 CPU time
 ========
 
-The first three figures below are single-thread ngspice time on this project's schematic netlists,
-taken with the shell's ``time`` around the command named; the last is the whole CI run on a clean clone
-on 8 cores, wall and CPU time from ``time``.
+The figures below are ngspice CPU time on one thread, with the drawn pixel core extracted in all 32 rows
+and the other blocks as schematics, taken with the shell's ``time`` around the command named, and the
+whole CI run on a clean clone on 8 cores.
 
-============================================  =======================  ==========================
-run                                           time                     budget
-============================================  =======================  ==========================
-one full-channel read of 200 ns at tt         47 s CPU                 90 s on one thread
-channel bench at tt (two runs of two reads)   189 s CPU                none
-trim bench, one corner (11 to 14 reads)       9 to 11 min CPU          own aim of 15 min a corner
-whole CI run (``.ci/run``), 8 cores           20 min 49 s wall,        30 min on 8 cores
-                                              151 min CPU
-============================================  =======================  ==========================
+=================================================  =========================  ==========================
+run                                                time                       budget
+=================================================  =========================  ==========================
+one tester read at tt: a read of the previous row  64 s CPU                   90 s on one thread for a
+after power-up, then the read (410 ns)                                        read
+trim bench at tt, eleven reads                     14.4 min CPU               own aim of 15 min a corner
+mismatch bench, one sample (five or six reads)     about 8 min CPU            30 min for five samples
+offset bench, one sample (two to four reads)       2.5 to 4 min CPU           none
+whole CI run (``.ci/run``), 8 cores                see below                  30 min on 8 cores, 120 min
+                                                                              on 2 cores
+=================================================  =========================  ==========================
 
-The channel bench time is from ``signoff sim signoff/errcap.toml channel --corner tt``. Each read of the
-tester (two excitation periods of settling after power-up and one read) takes 60 to 90 s of CPU, so a
-trim corner, with the monitor, two reference reads, the verify reads, three or four start-level reads
-and five Csol reads, stays under 15 minutes. The offset bench runs four start-level reads for each of its
-20 mismatch samples, about 100 CPU minutes in all, which ``signoff`` spreads over the cores with the
-other benches.
+The extracted core roughly doubled the time of a read against the schematic core (about 30 s for the
+same read), because every pixel brings about 560 coupling capacitors. The benches were shortened to keep
+CI within its budget: the two reference pixels are read in one run, one after the other as in a scan,
+and the untrimmed start level is interpolated from the offset trim's reads at codes 0 and 6 instead of
+being read on its own.
 
-The speed comes from starting each transient from power-up (uic) instead of an operating point, which
-took about 1,700 gmin-stepping iterations, from a print step of 0.5 ns that does not bound the time step,
-from the KLU solver in the transient benches, and from a 24-transistor row driver.
+The speed of a read comes from starting each transient from power-up (uic) instead of an operating
+point, from a print step of 0.5 ns that does not bound the time step, from the KLU solver in the
+transient benches, and from a 24-transistor row driver.

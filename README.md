@@ -27,38 +27,45 @@ plan in doc/design_review.rst. Short notes on design failures met on the way are
 
 <!-- results: written by scripts/results_table.py -->
 
-Figures from `signoff run signoff/errcap.toml` on the schematic netlists (the pixel core is
-not drawn yet), as run by `.ci/run`. Each value is the range over the corners and samples that
+Figures from `signoff run signoff/errcap.toml`, as run by `.ci/run`. The pixel cores are the drawn
+core, extracted with its wiring capacitance; the other blocks are schematics with estimated wire
+loads. The netlist column says which. Each value is the range over the corners and samples that
 the row names; the verdict is signoff's. An open row stands in signoff/pending with its reason.
 The noise figure is an estimate: .noise of the tracking path and of the buffer read, plus the
-sampled kT/C of both holds.
+sampled kT/C of both holds and of the buffer input's precharge.
 
-| row | figure | limit | measured | unit | where | signoff verdict |
-|---|---|---|---|---|---|---|
-| function_typical | channel.raw_sens_mv_per_ff | at least 2.25, at most 3.75 | 3.038 | mV/fF | tt | met |
-| function | channel.raw_sens_mv_per_ff | at least 2.25, at most 3.75 | 2.411 to 3.602 | mV/fF | fast, slow, tt | met |
-| sensitivity | trim.sens_mv_per_ff | at least 2.91, at most 3.09 | 2.915 to 3.015 | mV/fF | fast, slow, tt | met |
-| settling | channel.settle_ns | at most 30 | 15.54 to 25.77 | ns | fast, slow, tt | met |
-| settling_stretch | channel.settle_ns | at most 15 | 15.54 to 25.77 | ns | fast, slow, tt | stretch goal, missed |
-| buffer_settling | buffer.settle_ns | at most 40 | 29.73 to 33.6 | ns | fast, slow, tt | met |
-| buffer_phase_margin | buffer.pm_deg | at least 55 | 62.45 to 66.46 | deg | fast, slow, tt | met |
-| linearity | trim.inl_pct_fs | at most 1 | 0.2756 to 0.3987 | % FS | fast, slow, tt | met |
-| noise | noise.out_mv_rms | at most 0.6 | 0.6275 to 0.6766 | mV rms | tt temp=27, tt temp=85 | open (pending) |
-| start_level | trim.start_v | at least 0.25, at most 0.35 | 0.2951 to 0.3125 | V | fast, slow, tt | met |
-| start_level_mismatch | offset.start_v | at least 0.25, at most 0.35 | 0.3035 to 0.3299 | V | tt, 20 mismatch samples | met |
-| supply_current | channel.idd_ua | at most 350 | 337.9 | uA | tt | met |
-| integrator_phase_margin | integrator.pm_deg | at least 55 | 83.75 to 85.29 | deg | fast, slow, tt | met |
-| integrator_startup | integrator.startup_ns | at most 1000 | 110.5 to 159.5 | ns | fast, slow, tt | met |
-| model_agreement | model.sens_err_pct | at most 2 | not measured | % |  | open (pending) |
-| logic_bench | seq.failures | at most 0 | not measured |  |  | open (pending) |
-| logic_reset | seq.reset_unknowns | at most 0 | not measured |  |  | open (pending) |
-| flow_routing | flow.route_violations | at most 0 | not measured |  |  | open (pending) |
-| flow_setup_slow | flow.setup_slack_slow_ns | at least 0 | not measured | ns |  | open (pending) |
-| flow_hold_slow | flow.hold_slack_slow_ns | at least 0 | not measured | ns |  | open (pending) |
-| flow_setup_fast | flow.setup_slack_fast_ns | at least 0 | not measured | ns |  | open (pending) |
-| flow_hold_fast | flow.hold_slack_fast_ns | at least 0 | not measured | ns |  | open (pending) |
+| row | figure | limit | measured | unit | where | netlist | signoff verdict |
+|---|---|---|---|---|---|---|---|
+| function_typical | channel.raw_sens_mv_per_ff | at least 2.25, at most 3.75 | 2.78 | mV/fF | tt | extracted core | met |
+| function | channel.raw_sens_mv_per_ff | at least 2.25, at most 3.75 | 2.341 to 3.272 | mV/fF | fast, slow, tt | extracted core | met |
+| sensitivity | trim.sens_mv_per_ff | at least 2.91, at most 3.09 | 2.944 to 2.991 | mV/fF | fast, slow, tt | extracted core | met |
+| sensitivity_mismatch | mismatch.sens_mv_per_ff | at least 2.91, at most 3.09 | 2.979 to 3.004 | mV/fF | tt, 5 mismatch samples | extracted core | met |
+| settling | channel.settle_ns | at most 30 | 16.46 to 26.59 | ns | fast, slow, tt | extracted core | met |
+| settling_stretch | channel.settle_ns | at most 15 | 16.46 to 26.59 | ns | fast, slow, tt | extracted core | stretch goal, missed |
+| buffer_settling | buffer.settle_ns | at most 40 | 29.85 to 35.51 | ns | fast, slow, tt | schematic | met |
+| buffer_phase_margin | buffer.pm_deg | at least 55 | 60.88 to 70.34 | deg | fast, slow, tt | schematic | met |
+| linearity | trim.inl_pct_fs | at most 1 | 0.1154 to 0.3526 | % FS | fast, slow, tt | extracted core | met |
+| noise | noise.out_mv_rms | at most 0.6 | 0.5129 to 0.5635 | mV rms | tt temp=27, tt temp=85 | extracted core | met |
+| start_level | trim.start_v | at least 0.25, at most 0.35 | 0.2826 to 0.3078 | V | fast, slow, tt | extracted core | met |
+| start_level_mismatch | offset.start_v | at least 0.25, at most 0.35 | 0.2905 to 0.3091 | V | tt, 20 mismatch samples | extracted core | met |
+| supply_current | channel.idd_ua | at most 350 | 313.7 | uA | tt | extracted core | met |
+| integrator_phase_margin | integrator.pm_deg | at least 55 | 75.96 to 82.13 | deg | fast, slow, tt | row 0 schematic, idle rows extracted | met |
+| integrator_startup | integrator.startup_ns | at most 1000 | 135.5 to 146.5 | ns | fast, slow, tt | row 0 schematic, idle rows extracted | met |
+| model_agreement | model.sens_err_pct | at most 2 | not measured | % |  |  | open (pending) |
+| logic_bench | seq.failures | at most 0 | not measured |  |  |  | open (pending) |
+| logic_reset | seq.reset_unknowns | at most 0 | not measured |  |  |  | open (pending) |
+| flow_routing | flow.route_violations | at most 0 | not measured |  |  |  | open (pending) |
+| flow_setup_slow | flow.setup_slack_slow_ns | at least 0 | not measured | ns |  |  | open (pending) |
+| flow_hold_slow | flow.hold_slack_slow_ns | at least 0 | not measured | ns |  |  | open (pending) |
+| flow_setup_fast | flow.setup_slack_fast_ns | at least 0 | not measured | ns |  |  | open (pending) |
+| flow_hold_fast | flow.hold_slack_fast_ns | at least 0 | not measured | ns |  |  | open (pending) |
 
 <!-- end of results -->
+
+The drawn pixel core is judged alone by `signoff run signoff/pixel_core.toml`: zero DRC errors in KLayout
+and Magic, an LVS match, a capacitance-only extraction, its gain-trim range on the extracted core (code 15
+over code 0, at least 1.6) and its area (892 um2 of the 2025 um2 budget). Its layout is in
+doc/pixel_core_layout.png.
 
 ## Getting started
 

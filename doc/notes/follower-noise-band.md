@@ -63,3 +63,8 @@ bias settle within the benches' 200 ns from power-up.
 
 The bias capacitors alone gave 0.5891 mV and a follower capacitor of 450 fF alone 0.5826 mV. Three of the
 three attempts are used.
+
+On the extracted core the estimate fell to 0.5492 mV at 85 C with 600 fF, while settling at the fast
+corner rose to 27.9 ns, because the drawn column line and input node carry more wiring than the
+schematic's estimate. CF was then set to 400 fF (a MIM of 13.95 um) and the pixel current raised by
+10%: the signoff run reads 0.5129 mV at 27 C and 0.5635 mV at 85 C, and settling at fast 26.6 ns.
