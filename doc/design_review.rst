@@ -182,8 +182,9 @@ breaks.
      - The ncascode gate floated: its minimum nfet select gate had 0.64 V of drive at 1.71 V and 0 C. The
        ncascode is nfet_01v8_lvt (W 8, L 0.5) with vcn from an lvt diode, the select gate an lvt nfet of
        W 1 with a pfet half, and the pcascode L 0.5 (doc/notes/cascode-gate-float.md). The bench prints
-       lf_loop_gain_db. It reads 40.6 dB or more at every corner and at three crossings, and 37.5 dB at
-       ss with the capacitors low, below the 40 dB aim, because the pfet side has 0.42 V for two devices
+       lf_loop_gain_db. It reads 40.6 dB or more at the three corners and at ff with the capacitors high,
+       and 39.3 dB (ss, 1.71 V, 0 C), 38.5 dB (ff, 1.71 V, 85 C, capacitors low) and 37.5 dB (ss with the
+       capacitors low) at the other crossings, below the 40 dB aim, because the pfet side has 0.42 V for two devices
        with col at 1.3 V and 1.71 V; a wider pcascode would load the column and cost settling.
      - integrator bench (signoff run, three corners); ``make crossings`` (doc/crossings.rst).
    * - D2
@@ -232,11 +233,29 @@ breaks.
      - The channel bench read one row twice, so a row change was never judged; with row 0 after row 1,
        settling at slow took 19.7 ns against 15.5 ns.
      - moderate
-     - Every measured read in the channel, trim, mismatch and offset benches follows a read of the row
-       before it in scan order. The woken pixel's cascode gates take about 60 fC from vcp and vcn, which
+     - In the channel bench the measured read of row 0 follows a full read of row 31. In the tester's
+       reads (trim, mismatch and offset benches) the row before it in scan order is selected for the
+       first 200 ns, but the read phases start only with the measured read, so the first measured read
+       of a run follows no read (see D7). The woken pixel's cascode gates take about 60 fC from vcp and vcn, which
        2.5 uA diodes restored only after the read; both diodes now run at 10 uA
        (doc/notes/row-change-bias.md).
      - channel bench settle_ns (signoff run); tester reads.
+   * - D7
+     - ``make crossings``: after the trim, the sensing pixel read 3.159 mV/fF at ss, 1.71 V and 0 C, and
+       3.231 mV/fF at ss with the capacitors low, above 3.09; ``make mismatch``: two of twelve samples
+       read 3.158 and 3.162 mV/fF, both trimmed to gain code 5 with a reference error above +2%.
+     - serious
+     - Not fixed yet. The cause was found on the ss, capacitors-low crossing at 1.80 V and 27 C: the
+       reference rows are read as one scan, so row 30 is the first read of the run and row 31 follows a
+       full read of row 30, and row 31 then reads 225.0 mV against 245.4 mV when it is the first read of
+       its own run. The reference slope is lowered by about 8%, the trim picks a larger Cf, and the
+       sensing pixel, read as the first read of its run, comes out 8% high. The sensing pixel itself
+       holds its slope from 1.80 V and 27 C (3.244) to 1.71 V and 0 C (3.229), so it is not a drift. The
+       fix is to start the read phases with the previous row's read in every tester run, so that each
+       measured read follows a full read as in a scan, and to find what the first read after power-up
+       carries that a later read does not.
+     - doc/crossings.rst, doc/mismatch.rst; the trim and mismatch benches of the signoff run met their
+       rows at the three corners and five samples.
    * - R9
      - With ff transistors and the capacitors high the target falls mid-step between codes 1 and 2, a
        quantisation of 2.33 to 2.41%, and with the other terms of the sensitivity budget the total reaches

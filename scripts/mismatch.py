@@ -30,9 +30,12 @@ def main(samples, draw):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout, result.stderr, sep="", end="")
 
+    # signoff names a sample's folder by its seed
+    folders = sorted((OUT / "spec" / "mismatch").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+    if len(folders) != samples:
+        print(f"mismatch: {len(folders)} sample folders for {samples} samples", file=sys.stderr)
     rows, misses = [], 0
-    for index in range(1, samples + 1):
-        folder = OUT / "spec" / "mismatch" / f"tt_sample_{index}"
+    for index, folder in enumerate(folders, start=1):
         seed, values = sample_figures(folder) if (folder / "command.log").exists() else (None, {})
         slope = values.get("sens_mv_per_ff")
         if slope is None:
@@ -55,7 +58,7 @@ def main(samples, draw):
             "pixels at 1.80 V and 27 C and then reads its sensing pixel at Csol 10 and 150 fF with the codes frozen.",
             "The slope is the end-point slope of those two reads; the reference error is the trimmed reference",
             f"slope against its target. The specification's window is {LIMITS[0]} to {LIMITS[1]} mV/fF.",
-            "", *table, "", f"{samples - misses} of {samples} samples are within the window.", ""]
+            "", *table, "", f"{len(rows) - misses} of {len(rows)} samples are within the window.", ""]
     (ROOT / "doc" / "mismatch.rst").write_text("\n".join(text))
     return result.returncode
 
