@@ -2,10 +2,10 @@ READ = 200e-9
 
 # phase edges within one read (s), as benches/phases.sp drives them
 EXCITATION_FALL = 80e-9
-SAMPLE_REFERENCE_END = 60e-9
-SAMPLE_SIGNAL_END = 115e-9
-READ_REFERENCE_END = 164e-9
-READ_SIGNAL_END = 209e-9
+SAMPLE_REFERENCE_END = 57.5e-9
+SAMPLE_SIGNAL_END = 112.5e-9
+READ_REFERENCE_END = 162.5e-9
+READ_SIGNAL_END = 207.5e-9
 
 # values are taken just before a read window closes
 SETTLE_MARGIN = 0.5e-9
