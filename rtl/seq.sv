@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 // Read sequencer of one column. A read is 40 slots of one clock period (5 ns at 200 MHz).
-// A phase rises on the clock edge that opens its first slot and falls on the falling edge
-// half a period before its last slot closes, so phases that meet in the slot table never overlap.
+// A phase is held on the rising edges over its slots, and a flop on the falling edge can cut the
+// first or the last half slot, so phases that meet in the slot table are 2.5 ns apart.
 module errcap_seq (
     input  logic        clk,
     input  logic        reset,
@@ -26,7 +26,7 @@ module errcap_seq (
     localparam int SMP_REF_FIRST = 9, SMP_REF_END = 12;
     localparam int INJ_FIRST = 13, INJ_END = 41;
     localparam int SMP_SIG_FIRST = 14, SMP_SIG_END = 23;
-    localparam int PRE_REF_FIRST = 24, PRE_REF_END = 25;
+    localparam int PRE_REF_FIRST = 23, PRE_REF_END = 25;
     localparam int RD_REF_FIRST = 25, RD_REF_END = 33;
     localparam int PRE_SIG_FIRST = 33, PRE_SIG_END = 34;
     localparam int RD_SIG_FIRST = 34, RD_SIG_END = 42;
@@ -94,7 +94,9 @@ module errcap_seq (
         end
     end
 
-    // early falls on the falling edge, in the middle of each window's last slot
+    // half-slot cuts on the falling edge: every phase but the second precharge and the signal read
+    // ends half a slot early; the first precharge and the signal read start half a slot late, so
+    // that both precharges last a full 5 ns between the reads
     logic cut_rst, cut_smp_ref, cut_inj, cut_smp_sig, cut_pre, cut_rd_ref, cut_rd_sig;
 
     always_ff @(negedge clk) begin
@@ -105,9 +107,9 @@ module errcap_seq (
             cut_smp_ref <= slot == SMP_REF_END - 1;
             cut_inj <= slot == (INJ_END - 1) % SLOTS;
             cut_smp_sig <= slot == SMP_SIG_END - 1;
-            cut_pre <= slot == PRE_REF_END - 1 || slot == PRE_SIG_END - 1;
+            cut_pre <= slot == PRE_REF_FIRST - 1 || slot == PRE_REF_END - 1;
             cut_rd_ref <= slot == RD_REF_END - 1;
-            cut_rd_sig <= slot == (RD_SIG_END - 1) % SLOTS;
+            cut_rd_sig <= slot == RD_SIG_FIRST - 1;
         end
     end
 

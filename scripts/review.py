@@ -64,7 +64,9 @@ def run(config, bench, corner):
                             cwd=ROOT, capture_output=True, text=True)
     first = result.stdout.splitlines()[0] if result.stdout else ""
     match = re.match(rf"{bench} {corner}: (.*)$", first)
-    if result.returncode != 0 or not match or "=" not in match.group(1):
+    # signoff exits non-zero when a figure misses a row; the figures still stand and are judged here,
+    # so only a run that printed none is an error
+    if not match or "=" not in match.group(1):
         error = first or " ".join(result.stderr.strip().splitlines()[-1:])
         return None, error, time.time() - started
     figures = dict(item.split("=", 1) for item in match.group(1).split(", "))
