@@ -100,24 +100,28 @@ Operation
 One read takes 200 ns on a 5 ns grid under a continuous 10 MHz excitation (200 mV, 1 ns edges, through
 50 ohm) that rises at 30 and 130 ns and falls at 80 and 180 ns. Both rising edges land where they do no
 harm: the first in reset, the second after the signal sample, when it only returns the column to its start.
+The sequencer (rtl/seq.sv) makes the phases from a 200 MHz clock. A phase is held over whole clock periods,
+and a flop on the falling clock edge cuts its first or last half period, so phases that meet are 2.5 ns
+apart and both precharges last a full 5 ns. The benches' own phase sources (benches/phases.sp) have the
+same edges.
 
-=============  ============  ===================================================================================
-time (ns)      phase         what happens
-=============  ============  ===================================================================================
-0 to 40        rst           selected integrator shorted in to col, settles at its trip point Vtrip; fb tied to
-                             vfb, so Cf0 and the selected gain units charge to Vtrip minus vfb; pfet gate set
-                             to vbpix; the excitation rises at 30 ns
-40             (rst falls)   rst_row opens, then con joins fb to col; col moves to vfb
-45 to 60       smp_ref       reference hold takes the follower output
-65             inj           offset plates of the code switch from vss to vaux and col falls by code times
-                             about 17 mV; inj stays high until 5 ns into the next reset
-70 to 115      smp_sig       signal hold tracks; the excitation falls at 80 ns and col rises by 200 mV times
-                             Csol over Cf
-120 to 124     pre           buffer input, output and first stage precharged to vpre (0.6 V)
-125 to 164     rd_ref        buffer reads the reference hold
-165 to 169     pre           buffer precharged to vpre
-170 to 209     rd_sig        buffer reads the signal hold (this overlaps the next reset)
-=============  ============  ===================================================================================
+=================  ============  ===================================================================================
+time (ns)          phase         what happens
+=================  ============  ===================================================================================
+0 to 37.5          rst           selected integrator shorted in to col, settles at its trip point Vtrip; fb tied to
+                                 vfb, so Cf0 and the selected gain units charge to Vtrip minus vfb; pfet gate set
+                                 to vbpix; the excitation rises at 30 ns
+37.5               (rst falls)   rst_row opens, then con joins fb to col; col moves to vfb
+45 to 57.5         smp_ref       reference hold takes the follower output
+65                 inj           offset plates of the code switch from vss to vaux and col falls by code times
+                                 about 17 mV; inj stays high until 2.5 ns into the next reset
+70 to 112.5        smp_sig       signal hold tracks; the excitation falls at 80 ns and col rises by 200 mV times
+                                 Csol over Cf
+117.5 to 122.5     pre           buffer input, output and first stage precharged to vpre (0.6 V)
+125 to 162.5       rd_ref        buffer reads the reference hold
+165 to 170         pre           buffer precharged to vpre
+172.5 to 210       rd_sig        buffer reads the signal hold (this overlaps the next reset)
+=================  ============  ===================================================================================
 
 Levels
 ------
@@ -184,7 +188,7 @@ buffer                   input range 0.25 to 0.85 V at 1.71 V and 0 C, unity-gai
 hold pedestal            difference between the two holds at most 3 mV over the reading range
 read memory              a read of a fresh sample after a read of the far level agrees within 1 mV
 noise at the output      the two samples of the tracking path and the two buffer reads, each taken as the
-                         difference of two samples of its .noise spectrum (55 and 45 ns apart), plus kT/C
+                         difference of two samples of its .noise spectrum (55 and 47.5 ns apart), plus kT/C
                          of both holds and the kT/C of the buffer input's precharge shared with the hold
                          it reads, twice, at most 0.6 mV; for white noise the difference counts each path
                          twice
