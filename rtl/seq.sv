@@ -96,22 +96,34 @@ module errcap_seq (
 
     // half-slot cuts on the falling edge: every phase but the second precharge and the signal read
     // ends half a slot early; the first precharge and the signal read start half a slot late, so
-    // that both precharges last a full 5 ns between the reads
-    logic cut_rst, cut_smp_ref, cut_inj, cut_smp_sig, cut_pre, cut_rd_ref, cut_rd_sig;
+    // that both precharges last a full 5 ns between the reads. Each cut is decoded on the rising
+    // edge and only copied on the falling edge, so no logic sits in the half-period path.
+    logic [6:0] cut_next, cut;
+
+    always_ff @(posedge clk) begin
+        if (reset) begin
+            cut_next <= '0;
+        end else begin
+            cut_next <= {next_slot == RST_END - 1,
+                         next_slot == SMP_REF_END - 1,
+                         next_slot == (INJ_END - 1) % SLOTS,
+                         next_slot == SMP_SIG_END - 1,
+                         next_slot == PRE_REF_FIRST - 1 || next_slot == PRE_REF_END - 1,
+                         next_slot == RD_REF_END - 1,
+                         next_slot == RD_SIG_FIRST - 1};
+        end
+    end
 
     always_ff @(negedge clk) begin
         if (reset) begin
-            {cut_rst, cut_smp_ref, cut_inj, cut_smp_sig, cut_pre, cut_rd_ref, cut_rd_sig} <= '0;
+            cut <= '0;
         end else begin
-            cut_rst <= slot == RST_END - 1;
-            cut_smp_ref <= slot == SMP_REF_END - 1;
-            cut_inj <= slot == (INJ_END - 1) % SLOTS;
-            cut_smp_sig <= slot == SMP_SIG_END - 1;
-            cut_pre <= slot == PRE_REF_FIRST - 1 || slot == PRE_REF_END - 1;
-            cut_rd_ref <= slot == RD_REF_END - 1;
-            cut_rd_sig <= slot == RD_SIG_FIRST - 1;
+            cut <= cut_next;
         end
     end
+
+    logic cut_rst, cut_smp_ref, cut_inj, cut_smp_sig, cut_pre, cut_rd_ref, cut_rd_sig;
+    assign {cut_rst, cut_smp_ref, cut_inj, cut_smp_sig, cut_pre, cut_rd_ref, cut_rd_sig} = cut;
 
     assign rst = held_rst && !cut_rst;
     assign smp_ref = held_smp_ref && !cut_smp_ref;
