@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES) pixel_core))
 
 SETUP := build/.python
 
-.PHONY: all netlists layout sim trim test review crossings mismatch results clean
+.PHONY: all netlists layout sim trim test review crossings mismatch flow flow_plot results clean
 
 all: netlists
 
@@ -64,6 +64,15 @@ mismatch: $(SETUP) netlists
 # each block's shortest bench and the trim at the crossings of the ranges, written to doc/crossings.rst
 crossings: $(SETUP) netlists
 	$(PYTHON) scripts/review.py crossings
+
+# the sequencer through the stock OpenROAD flow into build/flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) -m errcap.flow
+
+# plot of the routed sequencer from the last `make flow`
+flow_plot:
+	HOME=$(CURDIR)/build/flow/home klayout -zz -r scripts/routed_png.py \
+	  -rd gds=build/flow/results/sky130hd/errcap_seq/base/6_final.gds -rd png=doc/sequencer_layout.png
 
 # README results table from the last signoff run
 results:
