@@ -306,7 +306,69 @@ slow     56.74           100.05           1.763
 fast     41.43           68.94            1.664
 =======  ==============  ===============  ===================
 
+Sequencer flow
+--------------
+
+The read sequencer (errcap_seq, rtl/seq.sv) is synthesised, placed and routed by the stock
+OpenROAD-flow-scripts flow on the sky130hd platform. flow/config.mk holds the design's settings,
+flow/constraints.sdc its constraints and flow/post_cts.tcl the timing repair after clock tree synthesis.
+The command bench flow (errcap/flow.py, ``make flow``) runs the flow up to the final GDS with one make job
+and one OpenROAD thread, and then times the routed design. A run takes about 2.5 minutes. Its files are
+written to build/flow/ by hand and to the bench's own folder under signoff, in results/, reports/, logs/
+and objects/ below sky130hd/errcap_seq/base/.
+
+==========================  =========================================================================
+item                        setting
+==========================  =========================================================================
+die, core                   120 by 120 um, core inset by 10 um on every side
+placement density           0.40; the cells fill 38% of the core after routing (3726 um2, 59 flops)
+synthesis                   Yosys with the slang front end, without the platform's adder map
+clock                       clk, 5 ns from the port clk, uncertainty 0.2 ns for setup and 0.05 ns for
+                            hold, propagated after clock tree synthesis
+derate                      5% early and late (0.95 and 1.05) on cells and nets
+inputs                      reset and start, driven through a sky130_fd_sc_hd__buf_4, 0.5 to 1.0 ns
+                            after the rising edge of clk
+outputs                     every output loaded with 10 fF and sampled 0.25 ns before both edges of
+                            clk, so each must settle within half a period of the edge that moves it
+repair corners              slow (sky130_fd_sc_hd__ss_100C_1v60) and fast (sky130_fd_sc_hd__ff_n40C_1v95)
+                            in one session, with 0.1 ns of setup and hold margin
+==========================  =========================================================================
+
+The platform's adder map is left out because its half adders reach ABC as inputs without delay. ABC then
+built the slot compares from the carries of the slot incrementer, and those compares feed the half-period
+paths into the falling-edge flops, which missed setup by 1.2 ns at the slow corner. The stock repair
+after the clock tree is skipped and redone in flow/post_cts.tcl, which sources the SDC again and
+propagates the clock first, so that the repair sees the built tree.
+
+The bench times the routed database (6_final.odb) with the flow's OpenRCX extraction (6_final.spef) and
+the committed SDC, in one OpenROAD session for each corner with only that corner's Liberty loaded. The
+extraction is the platform's single nominal one, so both corners share the same wiring parasitics. The
+Liberty corners are the kit's usual extremes for sky130hd, because the channel's slow and fast corners
+(1.71 V at 0 C, 1.89 V at 85 C) have no standard-cell view. Every driver must carry parasitics except the
+dummy loads that clock tree synthesis adds, whose outputs are unconnected. The bench prints the
+violations left by the detailed router, which its log and its DRC report must agree on, and the worst
+setup and hold slack at each corner. A failed flow, a time-out of 10 minutes for the flow or 3 minutes
+for a corner, a missing report or a line that cannot be read fails the bench.
+
+======================  ===================  ======  =====================
+row                     figure               value   limit
+======================  ===================  ======  =====================
+flow_routing            route_violations     0       at most 0
+flow_setup_slow         setup_slack_slow_ns  0.0721  at least 0 ns
+flow_hold_slow          hold_slack_slow_ns   0.254   at least 0 ns
+flow_setup_fast         setup_slack_fast_ns  1.1872  at least 0 ns
+flow_hold_fast          hold_slack_fast_ns   0.2141  at least 0 ns
+======================  ===================  ======  =====================
+
+At the slow corner the worst setup paths run from the slot counter through the slot compares into the
+falling-edge flops, which have half a period, and the flops' clock-to-output delay of about 0.7 ns takes
+much of it. The outputs that one edge moves and the bench samples before the other have half a period as
+well, less the 0.7 ns of the clock tree. The tools of the flow write settings under HOME and a Qt
+runtime folder, so the bench points HOME and XDG_RUNTIME_DIR at folders inside its own. The routed
+layout is shown in doc/sequencer_layout.png, drawn by ``make flow_plot`` (scripts/routed_png.py) from the
+GDS of the last ``make flow``.
+
 Not built yet
 -------------
 
-The real-number model, the sequencer and its flow are later work.
+The real-number model and the sequencer's testbenches are later work.

@@ -159,13 +159,16 @@ def main():
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
-    # KLayout and Yosys keep settings and history under HOME, so the tools get a folder of the run's own;
-    # the flow's make must not inherit the flags of a make that started this script
+    # KLayout and Yosys keep settings and history under HOME, and the flow's layout plots need a Qt
+    # runtime folder, so the tools get folders of the run's own; the flow's make must not inherit the
+    # flags of a make that started this script
     home = work / "home"
     home.mkdir()
+    runtime = work / "runtime"
+    runtime.mkdir(mode=0o700)
     environment = {name: value for name, value in os.environ.items()
                    if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
-    environment["HOME"] = str(home)
+    environment.update(HOME=str(home), XDG_RUNTIME_DIR=str(runtime))
 
     # stock flow
     run(make_command(flow_home, work, "-j1", "finish"), work / "make.log", FLOW_MINUTES, env=environment)

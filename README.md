@@ -70,7 +70,8 @@ doc/pixel_core_layout.png.
 ## Getting started
 
 The project needs ngspice, xschem, Magic, netgen, KLayout, GNU make, Python 3.11 with numpy and pytest,
-the SKY130 PDK from open_pdks (sky130A under `$PDK_ROOT`), and the sign-off command `signoff`, which judges
+the SKY130 PDK from open_pdks (sky130A under `$PDK_ROOT`), OpenROAD-flow-scripts with OpenROAD and Yosys
+(its flow folder under `$FLOW_HOME`) for the sequencer, and the sign-off command `signoff`, which judges
 every row of the specification. Only a last line of SIGNOFF PASS from `signoff` is a sign-off; SIGNOFF OPEN means that
 every failing item is on the pending list (signoff/pending).
 
@@ -82,8 +83,9 @@ make trim     # netlists, then the production trim of one column at the typical 
 make test     # netlists and the Python tests
 ```
 
-`make trim CORNER=slow` trims at another corner, `make sim BENCH=channel CORNER=tt` runs one bench at one
-corner, and `make review` runs the design-review benches at the three corners and writes
+`make flow` takes the read sequencer through the OpenROAD flow into build/flow/ and times it at the slow
+and fast corners (errcap architecture, section Sequencer flow). `make trim CORNER=slow` trims at another
+corner, `make sim BENCH=channel CORNER=tt` runs one bench at one corner, and `make review` runs the design-review benches at the three corners and writes
 doc/review_results.rst. `make crossings` runs each block's shortest bench and the trim at the crossings of
 the specification's ranges (doc/crossings.rst), and `make mismatch` runs the mismatch bench over twelve
 samples of another draw (doc/mismatch.rst); both take longer than CI allows. Continuous integration
@@ -98,7 +100,8 @@ configuration in signoff/ and prints signoff/pending.
 | spice/ | pixel_core, column and channel, hand-written SPICE above the leaves |
 | layout/ | the Magic script that draws the pixel core (`make layout`) |
 | benches/ | ngspice decks of the locked benches and their shared bench sources |
-| errcap/ | measurement and trim code (settling, noise, trim arithmetic, the tester) |
+| errcap/ | measurement and trim code (settling, noise, trim arithmetic, the tester) and the flow bench |
+| flow/ | the sequencer's OpenROAD flow settings, its SDC and the repair after clock tree synthesis |
 | review/ | design-review benches and their signoff configuration |
 | signoff/ | the sign-off configurations (the channel, and the drawn pixel core alone), the locked limits and the pending list |
 | tests/ | pytest cases, test inputs (cases/) and planted faults (faults/) |
