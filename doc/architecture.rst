@@ -337,8 +337,8 @@ repair corners              slow (sky130_fd_sc_hd__ss_100C_1v60) and fast (sky13
 The platform's adder map is left out because its half adders reach ABC as inputs without delay. ABC then
 built the slot compares from the carries of the slot incrementer, and those compares feed the half-period
 paths into the falling-edge flops, which missed setup by 1.2 ns at the slow corner. The stock repair
-after the clock tree is skipped and redone in flow/post_cts.tcl, which sources the SDC again and
-propagates the clock first, so that the repair sees the built tree.
+after the clock tree is skipped and run from flow/post_cts.tcl instead, once the tree is marked as built
+(::clock_tree_built), the SDC is sourced again and the clock is propagated.
 
 The bench times the routed database (6_final.odb) with the flow's OpenRCX extraction (6_final.spef) and
 the committed SDC, in one OpenROAD session for each corner with only that corner's Liberty loaded. The

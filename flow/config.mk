@@ -19,8 +19,9 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
 
-# the stock repair after the tree runs on the SDC as read before it, so it is skipped and redone
-# in post_cts.tcl with the SDC sourced again; SDC_FILE is cleared in that stage
+# the repair after the tree runs in post_cts.tcl instead of the stock one, with the tree marked as
+# built, the SDC sourced again and the clock propagated; SDC_FILE is cleared by then, so the SDC
+# comes under a name of its own
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export SEQUENCER_SDC = $(FLOW_DIR)/constraints.sdc
