@@ -47,9 +47,10 @@ OFFSET_PROBE = 6
 CF0_UNITS = 12.96
 LSB_UNITS = 0.629
 
-# time before the first measured read, one whole read of the previous row in scan order: the
-# bias filters of the buffer need about 200 ns from power-up to settle within 1 mV, and a read
-# that follows no read leaves the column, holds and buffer where no scan leaves them
+# time before the first measured read, a whole number of excitation periods with the previous row
+# in scan order selected; the bias filters of the buffer need about 200 ns from power-up to settle
+# within 1 mV. A full read of the previous row in that time would double the CPU time of a run, and
+# moved the trimmed reference slope by 0.27% at tt once both precharges last 5 ns, so it is not made.
 PREROLL = 200e-9
 
 # the trim runs at nominal supply and temperature, once for each process
@@ -156,7 +157,7 @@ class Bench:
         if not 1 <= len(rows) <= 2 or any((b - a) % ROWS != 1 for a, b in zip(rows, rows[1:])):
             raise SimulationError(f"rows {rows} are not one row or two in scan order")
 
-        # the phases run from power-up, so the measured reads follow a full read of the previous row
+        # the reads follow power-up and the previous row's selection, in which the bias settles
         saved = ["v(out)", "v(xchannel.xhsig.hold)"]
         lines, names = [], []
         for index in range(len(rows)):
@@ -177,7 +178,7 @@ class Bench:
             ".option klu",
             f".param selected_row={rows[0]} previous_row={(rows[0] - 1) % ROWS} next_row={next_row}",
             f".param row_change={PREROLL:.6g} gain_code={gain} offset_code={offset} csol={csol:.6g}",
-            f".param excitation={0.2 if excitation else 0} preroll=0",
+            f".param excitation={0.2 if excitation else 0} preroll={PREROLL:.6g}",
             ".control",
             "save " + " ".join(dict.fromkeys(saved)),
             f"tran 0.5n {at_signal + 1e-9:.6g} uic",
