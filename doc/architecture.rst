@@ -231,7 +231,9 @@ is reported as one.
 
 Every measured read follows a read of the row before it in scan order (row 31 before row 0), as on a
 tester, because the woken pixel's cascode gates take their charge from the shared bias lines at the start
-of its reset. The tester's reads start from power-up with that previous read, which also settles the bias.
+of its reset. In the tester's runs the previous row is selected for the 200 ns after power-up, in which the
+bias settles, but not read; a full read there changed the trimmed reference slope by 0.27% at tt and
+doubled the run's CPU time.
 A bench read therefore comes within 0.5 us of power-up, while in a running array Rsol has long since let
 Csol settle (50 us through the two 10 pF capacitors). The benches hold row 0's Csol empty with a bench
 switch while its reset brings the input to the trip point, and release it 3 ns before the excitation

@@ -8,7 +8,15 @@ was selected before that without any read. On the ss netlists with the capacitor
 8% low, the trim chose a larger Cf, and the sensing pixel, again a first read, read 3.231 mV/fF at that
 crossing (make crossings). The same mixture gave the two mismatch samples above 3.09 mV/fF.
 
-The phase sources of every tester run now start at power-up, so the previous row in scan order gets a
-full read in the first 200 ns, and every measured read, the references as well as the sensing pixel,
-follows a full read of another row as it does in a scan. The channel bench already read row 31 before
-the measured row 0.
+The difference came from the buffer's read memory. The bench phases gave each precharge 4 ns, and the
+precharge switches turn on 0.7 to 1.3 ns after their phase rises, so the buffer input and output were
+not fully reset, and a read after power-up started from other levels than a read after another read.
+Both precharges now last 5 ns (see the note on precharge length), and the memory fell to 0.013% of the
+previous reading.
+
+Starting the phases at power-up, so that the previous row gets a full read before every measured read,
+was tried at tt. It doubled the CPU time of a tester run (172 s against 87 s for one read), which CI
+cannot carry over the trim, mismatch and offset benches. With 5 ns precharges it moved the trimmed
+reference slope by 0.27% (rows 30 and 31 at gain code 6) and the sensing pixel's end-point slope by
+0.05% (2.9829 against 2.9844 mV/fF), so the tester's runs keep the previous row selected, not read,
+for the first 200 ns.
