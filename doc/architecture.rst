@@ -229,8 +229,8 @@ which that difference stays within 1% of its step, taken at the moment the hold 
 taken from a transient. The noise of this clocked circuit is an estimate from .noise plus sampled kT/C, and
 is reported as one.
 
-Every measured read follows a read of the row before it in scan order (row 31 before row 0), as on a
-tester, because the woken pixel's cascode gates take their charge from the shared bias lines at the start
+In the channel bench the measured read follows a read of the row before it in scan order (row 31 before
+row 0), as in a scan, because the woken pixel's cascode gates take their charge from the shared bias lines at the start
 of its reset. In the tester's runs the previous row is selected for the 200 ns after power-up, in which the
 bias settles, but not read; a full read there changed the trimmed reference slope by 0.27% at tt and
 doubled the run's CPU time.
