@@ -234,7 +234,7 @@ row 0), as in a scan, because the woken pixel's cascode gates take their charge 
 of its reset. In the tester's runs the previous row is selected for the 200 ns after power-up, in which the
 bias settles, but not read; a full read there changed the trimmed reference slope by 0.27% at tt and
 doubled the run's CPU time.
-A bench read therefore comes within 0.5 us of power-up, while in a running array Rsol has long since let
+A bench read comes within 0.5 us of power-up, while in a running array Rsol has long since let
 Csol settle (50 us through the two 10 pF capacitors). The benches hold row 0's Csol empty with a bench
 switch while its reset brings the input to the trip point, and release it 3 ns before the excitation
 rises. Without it, about 0.4 V stays across Csol and Rsol feeds 40 nA into the virtual ground through the
