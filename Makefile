@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES) pixel_core))
 
 SETUP := build/.python
 
-.PHONY: all netlists layout sim trim test review crossings mismatch results clean
+.PHONY: all netlists layout sim trim test logic review crossings mismatch results clean
 
 all: netlists
 
@@ -52,6 +52,10 @@ trim: $(SETUP) netlists
 
 test: $(SETUP) netlists
 	$(PYTHON) -m pytest -q tests
+
+# the sequencer's testbench around the channel model and its reset test, in Icarus
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) -m errcap.logic
 
 # design-review runs at the three corners, written to doc/review_results.rst
 review: $(SETUP) netlists
