@@ -4,6 +4,7 @@ errcap noise estimate: .noise of the tracking path and of one buffer read
 .include $ROOT/spice/column.sp
 .include $ROOT/spice/channel.sp
 .include $ROOT/benches/array.sp
+.include $ROOT/benches/rows.sp
 .param track=1 read=0
 
 * static phases: row 0 integrating, the signal hold tracking (track=1) or read by the buffer (track=0)

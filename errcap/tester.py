@@ -10,7 +10,8 @@ from errcap import timing
 from errcap.trim import TrimError, best_fit, check_window, compression_factor, gain_code, offset_code, unit_from_monitor
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["benches/electrode.sp", "benches/supplies.sp", "benches/phases.sp", "spice/column.sp", "spice/channel.sp", "benches/array.sp"]
+SOURCES = ["benches/electrode.sp", "benches/supplies.sp", "benches/phases.sp", "spice/column.sp", "spice/channel.sp",
+           "benches/array.sp", "benches/rows.sp"]
 
 # bench levels
 EXCITATION = 0.2
