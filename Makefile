@@ -21,7 +21,12 @@ $(SETUP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/seq_cosim
+
+# the sequencer for ngspice's d_cosim, which loads it through the Icarus shim
+build/seq_cosim: rtl/seq.sv rtl/seq_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
 
 # xschem needs a writable HOME with .xschem, and undo in memory when several run at once
 build/xschem/%.spice: xschem/%.sch

@@ -14,8 +14,8 @@ SUPPLIES = {"column": "i(vcolumn_supply)", "read": "i(vread_supply)", "buffer": 
             "bias": "i(vbias_supply)"}
 COLUMNS = ["v(xchannel.xhsig.hold)", "v(out)", "i(vvdd)", *SUPPLIES.values()]
 
-# the second read is measured, the first only sets the holds and the buffer
-READ_INDEX = 1
+# the sequencer reads row 0 from 200 ns and the measured row 1 from 400 ns
+READ_INDEX = 2
 
 
 def reading(waves):

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from errcap import timing
+from errcap.channel_post import READ_INDEX
 from post_run import figures, run_post
 
 HEADER = "time v(xchannel.xhsig.hold) v(out) i(vvdd) i(vcolumn_supply) i(vread_supply) i(vbuffer_supply) i(vbias_supply)"
@@ -9,11 +10,11 @@ SHARES = (0.5, 0.1, 0.3, 0.1)
 
 
 def write_run(path, step, tau, reference, drift=2e5, supply=-250e-6):
-    time = np.linspace(0, 420e-9, 4201)
-    edge = timing.excitation_edge(1)
+    time = np.linspace(0, (READ_INDEX + 1) * timing.READ + 20e-9, (READ_INDEX + 1) * 2000 + 201)
+    edge = timing.excitation_edge(READ_INDEX)
     hold = 0.3 + drift * np.maximum(time - edge, 0) * 1e-6
     hold = hold + np.where(time > edge, step * (1 - np.exp(-(time - edge) / tau)), 0)
-    at_reference, at_signal = timing.reading_times(1)
+    at_reference, at_signal = timing.reading_times(READ_INDEX)
     out = np.where(time < at_reference + 1e-9, reference, reference + step)
     current = np.full_like(time, supply)
     rows = [HEADER] + [f"{t:.6e} {h:.9e} {o:.9e} {c:.6e} " + " ".join(f"{-c * share:.6e}" for share in SHARES)
