@@ -98,25 +98,25 @@ Operation
 ---------
 
 One read takes 200 ns on a 5 ns grid under a continuous 10 MHz excitation (200 mV, 1 ns edges, through
-50 ohm) that rises at 30 and 130 ns and falls at 80 and 180 ns. Both rising edges land where they do no
+50 ohm) that rises at 30 and 130 ns and falls at 80 and 180 ns. The read sequencer makes the phases below. Both rising edges land where they do no
 harm: the first in reset, the second after the signal sample, when it only returns the column to its start.
 
 =============  ============  ===================================================================================
 time (ns)      phase         what happens
 =============  ============  ===================================================================================
-0 to 40        rst           selected integrator shorted in to col, settles at its trip point Vtrip; fb tied to
+0 to 37.5      rst           selected integrator shorted in to col, settles at its trip point Vtrip; fb tied to
                              vfb, so Cf0 and the selected gain units charge to Vtrip minus vfb; pfet gate set
                              to vbpix; the excitation rises at 30 ns
-40             (rst falls)   rst_row opens, then con joins fb to col; col moves to vfb
-45 to 60       smp_ref       reference hold takes the follower output
+37.5           (rst falls)   rst_row opens, then con joins fb to col; col moves to vfb
+45 to 57.5     smp_ref       reference hold takes the follower output
 65             inj           offset plates of the code switch from vss to vaux and col falls by code times
-                             about 17 mV; inj stays high until 5 ns into the next reset
-70 to 115      smp_sig       signal hold tracks; the excitation falls at 80 ns and col rises by 200 mV times
+                             about 17 mV; inj stays high until 2.5 ns into the next reset
+70 to 112.5    smp_sig       signal hold tracks; the excitation falls at 80 ns and col rises by 200 mV times
                              Csol over Cf
-120 to 124     pre           buffer input, output and first stage precharged to vpre (0.6 V)
-125 to 164     rd_ref        buffer reads the reference hold
-165 to 169     pre           buffer precharged to vpre
-170 to 209     rd_sig        buffer reads the signal hold (this overlaps the next reset)
+120 to 122.5   pre           buffer input, output and first stage precharged to vpre (0.6 V)
+125 to 162.5   rd_ref        buffer reads the reference hold
+165 to 167.5   pre           buffer precharged to vpre
+170 to 207.5   rd_sig        buffer reads the signal hold (this overlaps the next reset)
 =============  ============  ===================================================================================
 
 Levels
@@ -201,14 +201,14 @@ Benches
 ============  =======================  =========================================================  =============================================
 bench         kind                     runs                                                       figures
 ============  =======================  =========================================================  =============================================
-channel       deck and Python post     a read of row 31, then the measured read of row 0, at      raw_sens_mv_per_ff, settle_ns, idd_ua and
-                                       nominal codes, Csol 150 and 10 fF                          each block's share
+channel       command, one deck a      the sequencer in Icarus reads row 0, then the measured     raw_sens_mv_per_ff, settle_ns, idd_ua and
+              Csol (errcap.channel)    row 1, at nominal codes, Csol 150 and 10 fF                each block's share
 trim          command (make trim)      monitor, reference reads (rows 30 and 31 in one scan),     sens_mv_per_ff, inl_pct_fs, start_v,
                                        codes, verify, five Csol reads at the corner's supply      start_untrimmed_v (interpolated from the
                                        and temperature                                            reads at offset codes 0 and 6), codes
 mismatch      command                  gain trim on the sample's own reference pixels, then the   sens_mv_per_ff (end points), reference_error_pct,
                                        sensing pixel at Csol 10 and 150 fF, per mismatch sample   gain_code
-offset        command                  start level at offset codes 0 and 6, the               start_v, start_untrimmed_v
+offset        command                  start level at offset codes 0 and 6, the                   start_v, start_untrimmed_v
                                        computed code and its neighbour, per mismatch sample
 noise         deck and Python post     .noise of the tracking path at fol (filtered into the      out_mv_rms, with its parts
                                        hold) and of one buffer read at out, kT/C of both holds
@@ -217,6 +217,8 @@ buffer        deck                     450 mV read from hold to hold into 2 pF, 
 integrator    deck                     loop gain of row 0 with electrode and full column (Tian    pm_deg (worse loop), integrate_pm_deg,
                                        probe), integrating at two column levels and Csol 10 and   reset_pm_deg, lf_loop_gain_db (100 kHz),
                                        150 fF, and in reset; supply ramp in reset                 startup_ns
+seq           command (make logic)     the sequencer's testbench around the channel model and     failures, reset_unknowns
+                                       its reset test, in Icarus
 ============  =======================  =========================================================  =============================================
 
 Settling is measured on the difference of the Csol 150 fF and 10 fF signal-hold waveforms, which cancels
@@ -225,15 +227,82 @@ which that difference stays within 1% of its step, taken at the moment the hold 
 taken from a transient. The noise of this clocked circuit is an estimate from .noise plus sampled kT/C, and
 is reported as one.
 
-Every measured read follows a read of the row before it in scan order (row 31 before row 0), as on a
-tester, because the woken pixel's cascode gates take their charge from the shared bias lines at the start
-of its reset. The tester's reads start from power-up with that previous read, which also settles the bias.
-A bench read therefore comes within 0.5 us of power-up, while in a running array Rsol has long since let
-Csol settle (50 us through the two 10 pF capacitors). The benches hold row 0's Csol empty with a bench
-switch while its reset brings the input to the trip point, and release it 3 ns before the excitation
-rises. Without it, about 0.4 V stays across Csol and Rsol feeds 40 nA into the virtual ground through the
-read, which adds 40 mV to every reading and lowers the sensing pixel's slope by 0.9% against its
-references, an error that a running array does not have.
+Every measured read follows a read of the row before it in scan order, as on a tester, because the
+woken pixel's cascode gates take their charge from the shared bias lines at the start of its reset. The
+tester's reads start from power-up with that previous read (row 31 before row 0), which also settles the
+bias. The channel bench reads row 0 before row 1, because a scan of the sequencer starts at row 0. A
+bench read therefore comes within 0.7 us of power-up, while in a running array an idle input holds the
+trip point of its last reset and Rsol has long since let Csol settle (50 us through the two 10 pF
+capacitors). The benches therefore start the measured input (and in the channel bench also row 0's) at
+0.6 V, a typical trip point. Started at 0 V, about 0.4 V would stay across Csol after the first reset, and
+Rsol would feed 40 nA into the virtual ground through the read, which adds 40 mV to every reading and
+lowers the sensing pixel's slope by 0.9% against its references, an error that a running array does not
+have.
+
+Read sequencer
+--------------
+
+errcap_seq (rtl/seq.sv) makes the seven phases and the row select of the column from a 200 MHz clock.
+A read is 40 slots of one clock period. A phase rises on the rising clock edge that opens its first
+slot and falls on the falling edge half a period before its window closes, so phases that meet in the
+slot table never overlap. Each output is the AND of a flop on the rising edge and a flop on the falling
+edge, and every flop has a synchronous reset. The slot counter runs from reset, so reads stay on one
+grid whether or not a scan is running.
+
+===============================================  =========  ====================================================
+port                                             direction  function
+===============================================  =========  ====================================================
+clk                                              in         200 MHz clock
+reset                                            in         synchronous reset, active high
+start                                            in         starts a scan at the next read boundary
+rst, smp_ref, inj, smp_sig, pre, rd_ref, rd_sig  out        read phases, with the edges given under Operation
+sel[31:0]                                        out        one-hot select of the row being read, zero between scans
+===============================================  =========  ====================================================
+
+A scan reads rows 0 to 29 and then the reference rows 30 and 31, one read a row, and sel changes at the
+start of each read. A start waits for the next read boundary (slot 39 to slot 0). A start that is high at
+the first clock edge after reset is released begins row 0 in the first read. A scan ends after row 31
+unless start is high at that boundary, in which case it goes on with row 0. After a scan every output is
+low and sel is zero, once inj and rd_sig of the last read have ended in the first slots of the next.
+
+Two Icarus testbenches check it, and the command bench seq (errcap/logic.py, ``make logic``) runs both
+and prints their counts. A compile or a run that fails, or a count that is missing or unreadable, fails
+the bench. The rows logic_bench and logic_reset hold both counts at zero.
+
+======================  ==========================================================================  ==============
+testbench               checks                                                                      count
+======================  ==========================================================================  ==============
+rtl/tb/seq_tb.sv        with the channel model (model/errcap_channel.sv, gain code 8, offset code   failures
+                        7): every phase edge of every read against the phase table; rst against
+                        smp_ref, smp_ref against smp_sig, pre against both read phases and rd_ref
+                        against rd_sig never high together; sel one-hot and changing only at read
+                        starts; a scan with start held that wraps to row 0, a start pulse in the
+                        middle of an idle read that waits for the boundary, a start in the middle
+                        of a scan that does not extend it, the idle state after each scan;
+                        readings of the wrapped scan in the order of Csol (10 to 150 fF spread
+                        over the 30 sensing rows out of row order) and the 125 fF reference row
+                        above the 25 fF one
+rtl/tb/seq_reset_tb.sv  two sequencers from power-up, reset held for three clocks with start low    reset_unknowns
+                        and then high, released with start low on one and high on the other; every
+                        output bit on both clock edges for 120 cycles after release, and again
+                        after a reset in the middle of a read
+======================  ==========================================================================  ==============
+
+Icarus takes an unknown if condition as false, so the reset test only counts a missing reset that reaches
+an output as an unknown. A missing reset of the running flag or of the row counter does not reach one,
+because the first read boundary after reset overwrites both.
+
+In the channel bench the sequencer runs inside ngspice through the d_cosim code model, which loads
+build/seq_cosim through the Icarus shim (ivlng). ``make netlists`` compiles it from rtl/seq_cosim.sv, a
+wrapper with one input vector (clk, reset, start) and the outputs as two vectors, because the shim
+carries at most 32 bits a port. The clock (0.2 ns edges), reset and start come from bench sources
+through adc_bridge. Each output goes through a dac_bridge with 0.2 ns edges and then through 100 ohm
+(phases) or 1 kOhm (row select) to its channel pin. The bridges and the code model add 1 ps each, and
+the bridges draw nothing from the channel supply. Reset is held until 196 ns, so row 0 is read from
+200 ns and row 1 from 400 ns. XSPICE lowers trtol from 7 to 1 for the whole circuit when a code model is
+present, so the deck sets it back (xtrtol) to keep the time-step control of the benches with their own
+phase sources. The shim cannot start a second simulation in one ngspice process, so errcap.channel runs
+the deck once for each Csol.
 
 Pixel core layout
 -----------------
@@ -309,4 +378,4 @@ fast     41.43           68.94            1.664
 Not built yet
 -------------
 
-The real-number model, the sequencer and its flow are later work.
+The real-number model and the flow of the sequencer are later work.

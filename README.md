@@ -69,17 +69,19 @@ doc/pixel_core_layout.png.
 
 ## Getting started
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, GNU make, Python 3.11 with numpy and pytest,
-the SKY130 PDK from open_pdks (sky130A under `$PDK_ROOT`), and the sign-off command `signoff`, which judges
-every row of the specification. Only a last line of SIGNOFF PASS from `signoff` is a sign-off; SIGNOFF OPEN means that
+The project needs ngspice (with XSPICE and its Icarus shim ivlng), Icarus Verilog (iverilog, vvp and
+libvvp), xschem, Magic, netgen, KLayout, GNU make, Python 3.11 with numpy and pytest, the SKY130 PDK from
+open_pdks (sky130A under `$PDK_ROOT`), and the sign-off command `signoff`, which judges every row of the
+specification. Only a last line of SIGNOFF PASS from `signoff` is a sign-off; SIGNOFF OPEN means that
 every failing item is on the pending list (signoff/pending).
 
-On a fresh machine with those tools and `PDK_ROOT` set, two commands do the work:
+On a fresh machine with those tools and `PDK_ROOT` set, these commands do the work:
 
 ```
 make layout   # the drawn pixel core, from its Magic script
 make trim     # netlists, then the production trim of one column at the typical corner
 make test     # netlists and the Python tests
+make logic    # the sequencer's testbenches in Icarus
 ```
 
 `make trim CORNER=slow` trims at another corner, `make sim BENCH=channel CORNER=tt` runs one bench at one
@@ -98,10 +100,12 @@ configuration in signoff/ and prints signoff/pending.
 | spice/ | pixel_core, column and channel, hand-written SPICE above the leaves |
 | layout/ | the Magic script that draws the pixel core (`make layout`) |
 | benches/ | ngspice decks of the locked benches and their shared bench sources |
-| errcap/ | measurement and trim code (settling, noise, trim arithmetic, the tester) |
+| rtl/ | the read sequencer, its wrapper for ngspice's d_cosim and its testbenches (tb/) |
+| errcap/ | measurement and trim code (settling, noise, trim arithmetic, the tester) and the runners of the channel and logic benches |
 | review/ | design-review benches and their signoff configuration |
 | signoff/ | the sign-off configurations (the channel, and the drawn pixel core alone), the locked limits and the pending list |
 | tests/ | pytest cases, test inputs (cases/) and planted faults (faults/) |
 | doc/ | architecture, design review, run results, CPU time and design notes |
 
-Netlists are built from the xschem sources into build/ and are never committed.
+Netlists, and the sequencer compiled for the channel bench, are built into build/ by `make netlists` and are
+never committed.
