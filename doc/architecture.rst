@@ -272,16 +272,16 @@ the bench. The rows logic_bench and logic_reset hold both counts at zero.
 ======================  ==========================================================================  ==============
 testbench               checks                                                                      count
 ======================  ==========================================================================  ==============
-rtl/tb/seq_tb.sv        with the channel model (model/errcap_channel.sv, gain code 8, offset code   failures
-                        7): every phase edge of every read against the phase table; rst against
-                        smp_ref, smp_ref against smp_sig, pre against both read phases and rd_ref
-                        against rd_sig never high together; sel one-hot and changing only at read
-                        starts; a scan with start held that wraps to row 0, a start pulse in the
-                        middle of an idle read that waits for the boundary, a start in the middle
-                        of a scan that does not extend it, the idle state after each scan;
-                        readings of the wrapped scan in the order of Csol (10 to 150 fF spread
-                        over the 30 sensing rows out of row order) and the 125 fF reference row
-                        above the 25 fF one
+rtl/tb/seq_tb.sv        with the channel model (model/errcap_channel.sv, its typical parameters     failures
+                        from model/params_tt.txt, gain code 8, offset code 7): every phase edge of
+                        every read against the phase table; rst against smp_ref, smp_ref against
+                        smp_sig, pre against both read phases and rd_ref against rd_sig never high
+                        together; sel one-hot and changing only at read starts; a scan with start
+                        held that wraps to row 0, a start pulse in the middle of an idle read that
+                        waits for the boundary, a start in the middle of a scan that does not
+                        extend it, the idle state after each scan; readings of the wrapped scan in
+                        the order of Csol (10 to 150 fF spread over the 30 sensing rows out of row
+                        order) and the 125 fF reference row above the 25 fF one
 rtl/tb/seq_reset_tb.sv  two sequencers from power-up, reset held for three clocks with start low    reset_unknowns
                         and then high, released with start low on one and high on the other; every
                         output bit on both clock edges for 120 cycles after release, and again
