@@ -10,11 +10,11 @@ MODEL = "model/errcap_channel.sv"
 MODEL_PARAMS = "model/params_tt.txt"
 MODEL_SEED = 1
 
-# testbench, its sources and its plusargs; the figure it prints
+# testbench, its sources, the files it reads and its plusargs; the figure it prints
 TESTBENCHES = [
-    ("seq_tb", [SEQUENCER, "rtl/tb/seq_tb.sv", MODEL],
+    ("seq_tb", [SEQUENCER, "rtl/tb/seq_tb.sv", MODEL], [MODEL_PARAMS],
      [f"+params={ROOT / MODEL_PARAMS}", f"+seed={MODEL_SEED}"], "failures"),
-    ("seq_reset_tb", [SEQUENCER, "rtl/tb/seq_reset_tb.sv"], [], "reset_unknowns"),
+    ("seq_reset_tb", [SEQUENCER, "rtl/tb/seq_reset_tb.sv"], [], [], "reset_unknowns"),
 ]
 
 
@@ -43,8 +43,8 @@ def run(command, folder, log):
     return result.stdout
 
 
-def simulate(folder, name, sources, plusargs, figure_name):
-    missing = [source for source in sources if not (ROOT / source).is_file()]
+def simulate(folder, name, sources, inputs, plusargs, figure_name):
+    missing = [source for source in sources + inputs if not (ROOT / source).is_file()]
     if missing:
         raise LogicError(f"{name}: missing {', '.join(missing)}")
     run(["iverilog", "-g2012", "-o", name, *(str(ROOT / source) for source in sources)], folder,
@@ -63,8 +63,8 @@ def simulate(folder, name, sources, plusargs, figure_name):
 
 def main(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    counts = {figure_name: simulate(folder, name, sources, plusargs, figure_name)
-              for name, sources, plusargs, figure_name in TESTBENCHES}
+    counts = {figure_name: simulate(folder, name, sources, inputs, plusargs, figure_name)
+              for name, sources, inputs, plusargs, figure_name in TESTBENCHES}
     for figure_name, count in counts.items():
         print(f"{figure_name} = {count}")
 
