@@ -236,6 +236,11 @@ module seq_tb;
         return (7 * row) % SENSING_ROWS;
     endfunction
 
+    // 13 is the inverse of 7 modulo 30
+    function automatic int rank_row(input int rank);
+        return (13 * rank) % SENSING_ROWS;
+    endfunction
+
     function automatic real csol(input int row);
         return 10e-15 + csol_rank(row) * 140e-15 / (SENSING_ROWS - 1);
     endfunction
@@ -285,8 +290,8 @@ module seq_tb;
         for (int rank = 0; rank < SENSING_ROWS - 1; rank++) begin
             int lower, upper;
 
-            lower = (13 * rank) % SENSING_ROWS;
-            upper = (13 * (rank + 1)) % SENSING_ROWS;
+            lower = rank_row(rank);
+            upper = rank_row(rank + 1);
             if (!(reading[lower] < reading[upper]))
                 fail($sformatf("row %0d (%0.1f fF) reads %0.4f V, row %0d (%0.1f fF) reads %0.4f V", lower,
                                csol(lower) * 1e15, reading[lower], upper, csol(upper) * 1e15, reading[upper]));
