@@ -6,10 +6,11 @@ errcap channel, a read of row 0 then the measured read of row 1 from the sequenc
 .include $ROOT/benches/array.sp
 .param selected_row=1
 
-* the sequencer in Icarus, built by make netlists; reset is held for the first read, so that row 0
-* is read from 200 ns and row 1 from 400 ns
+* the sequencer in Icarus, built by make netlists; the clock edge at 5 ns takes the reset, so row 0
+* is read from 10 ns, with the power-up, and row 1 from 210 ns
+.param first_read=10n
 vclock clock 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 2.3n 5n)
-vreset reset 0 pwl(0 {vdd} 196n {vdd} 196.2n 0)
+vreset reset 0 pwl(0 {vdd} 7.4n {vdd} 7.6n 0)
 vstart start 0 {vdd}
 .model sequencer_input adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq_cosim"] delay=1p
@@ -94,7 +95,7 @@ set xtrtol=7
 * The Icarus shim cannot restart after a reset, so a run holds one Csol and errcap.channel runs
 * the deck once for 150 fF and once for 10 fF.
 save v(xchannel.xhsig.hold) v(out) i(vvdd) i(vcolumn_supply) i(vread_supply) i(vbuffer_supply) i(vbias_supply)
-tran 0.5n 612n uic
+tran 0.5n 422n uic
 wrdata channel.txt v(xchannel.xhsig.hold) v(out) i(vvdd) i(vcolumn_supply) i(vread_supply) i(vbuffer_supply) i(vbias_supply)
 .endc
 .end

@@ -98,26 +98,30 @@ Operation
 ---------
 
 One read takes 200 ns on a 5 ns grid under a continuous 10 MHz excitation (200 mV, 1 ns edges, through
-50 ohm) that rises at 30 and 130 ns and falls at 80 and 180 ns. The read sequencer makes the phases below. Both rising edges land where they do no
+50 ohm) that rises at 30 and 130 ns and falls at 80 and 180 ns. Both rising edges land where they do no
 harm: the first in reset, the second after the signal sample, when it only returns the column to its start.
+The sequencer (rtl/seq.sv) makes the phases from a 200 MHz clock. A phase is held over whole clock periods,
+and a flop on the falling clock edge cuts its first or last half period, so phases that meet are 2.5 ns
+apart and both precharges last a full 5 ns. The benches' own phase sources (benches/phases.sp) have the
+same edges.
 
-=============  ============  ===================================================================================
-time (ns)      phase         what happens
-=============  ============  ===================================================================================
-0 to 37.5      rst           selected integrator shorted in to col, settles at its trip point Vtrip; fb tied to
-                             vfb, so Cf0 and the selected gain units charge to Vtrip minus vfb; pfet gate set
-                             to vbpix; the excitation rises at 30 ns
-37.5           (rst falls)   rst_row opens, then con joins fb to col; col moves to vfb
-45 to 57.5     smp_ref       reference hold takes the follower output
-65             inj           offset plates of the code switch from vss to vaux and col falls by code times
-                             about 17 mV; inj stays high until 2.5 ns into the next reset
-70 to 112.5    smp_sig       signal hold tracks; the excitation falls at 80 ns and col rises by 200 mV times
-                             Csol over Cf
-120 to 122.5   pre           buffer input, output and first stage precharged to vpre (0.6 V)
-125 to 162.5   rd_ref        buffer reads the reference hold
-165 to 167.5   pre           buffer precharged to vpre
-170 to 207.5   rd_sig        buffer reads the signal hold (this overlaps the next reset)
-=============  ============  ===================================================================================
+=================  ============  ===================================================================================
+time (ns)          phase         what happens
+=================  ============  ===================================================================================
+0 to 37.5          rst           selected integrator shorted in to col, settles at its trip point Vtrip; fb tied to
+                                 vfb, so Cf0 and the selected gain units charge to Vtrip minus vfb; pfet gate set
+                                 to vbpix; the excitation rises at 30 ns
+37.5               (rst falls)   rst_row opens, then con joins fb to col; col moves to vfb
+45 to 57.5         smp_ref       reference hold takes the follower output
+65                 inj           offset plates of the code switch from vss to vaux and col falls by code times
+                                 about 17 mV; inj stays high until 2.5 ns into the next reset
+70 to 112.5        smp_sig       signal hold tracks; the excitation falls at 80 ns and col rises by 200 mV times
+                                 Csol over Cf
+117.5 to 122.5     pre           buffer input, output and first stage precharged to vpre (0.6 V)
+125 to 162.5       rd_ref        buffer reads the reference hold
+165 to 170         pre           buffer precharged to vpre
+172.5 to 210       rd_sig        buffer reads the signal hold (this overlaps the next reset)
+=================  ============  ===================================================================================
 
 Levels
 ------
@@ -184,7 +188,7 @@ buffer                   input range 0.25 to 0.85 V at 1.71 V and 0 C, unity-gai
 hold pedestal            difference between the two holds at most 3 mV over the reading range
 read memory              a read of a fresh sample after a read of the far level agrees within 1 mV
 noise at the output      the two samples of the tracking path and the two buffer reads, each taken as the
-                         difference of two samples of its .noise spectrum (55 and 45 ns apart), plus kT/C
+                         difference of two samples of its .noise spectrum (55 and 47.5 ns apart), plus kT/C
                          of both holds and the kT/C of the buffer input's precharge shared with the hold
                          it reads, twice, at most 0.6 mV; for white noise the difference counts each path
                          twice
@@ -227,29 +231,6 @@ which that difference stays within 1% of its step, taken at the moment the hold 
 taken from a transient. The noise of this clocked circuit is an estimate from .noise plus sampled kT/C, and
 is reported as one.
 
-Every measured read follows a read of the row before it in scan order, as on a tester, because the
-woken pixel's cascode gates take their charge from the shared bias lines at the start of its reset. The
-tester's reads start from power-up with that previous read (row 31 before row 0), which also settles the
-bias. The channel bench reads row 0 before row 1, because a scan of the sequencer starts at row 0. A
-bench read therefore comes within 0.7 us of power-up, while in a running array an idle input holds the
-trip point of its last reset and Rsol has long since let Csol settle (50 us through the two 10 pF
-capacitors). The benches therefore start the measured input (and in the channel bench also row 0's) at
-0.6 V, a typical trip point. Started at 0 V, about 0.4 V would stay across Csol after the first reset, and
-Rsol would feed 40 nA into the virtual ground through the read, which adds 40 mV to every reading and
-lowers the sensing pixel's slope by 0.9% against its references, an error that a running array does not
-have.
-
-Read sequencer
---------------
-
-errcap_seq (rtl/seq.sv) makes the seven phases and the row select of the column from a 200 MHz clock.
-A read is 40 slots of one clock period. A phase rises on the rising clock edge that opens its first
-slot and falls on the falling edge half a period before its window closes, so phases that meet in the
-slot table never overlap. Each output is the AND of a flop on the rising edge and a flop on the falling
-edge, and every flop has a synchronous reset. The slot counter runs from reset, so reads stay on one
-grid whether or not a scan is running.
-
-===============================================  =========  ====================================================
 port                                             direction  function
 ===============================================  =========  ====================================================
 clk                                              in         200 MHz clock
@@ -298,11 +279,25 @@ wrapper with one input vector (clk, reset, start) and the outputs as two vectors
 carries at most 32 bits a port. The clock (0.2 ns edges), reset and start come from bench sources
 through adc_bridge. Each output goes through a dac_bridge with 0.2 ns edges and then through 100 ohm
 (phases) or 1 kOhm (row select) to its channel pin. The bridges and the code model add 1 ps each, and
-the bridges draw nothing from the channel supply. Reset is held until 196 ns, so row 0 is read from
-200 ns and row 1 from 400 ns. XSPICE lowers trtol from 7 to 1 for the whole circuit when a code model is
+the bridges draw nothing from the channel supply. The clock edge at 5 ns takes the reset, so row 0 is
+read from 10 ns, together with the power-up, and the measured row 1 from 210 ns; the excitation starts
+10 ns later to match. XSPICE lowers trtol from 7 to 1 for the whole circuit when a code model is
 present, so the deck sets it back (xtrtol) to keep the time-step control of the benches with their own
 phase sources. The shim cannot start a second simulation in one ngspice process, so errcap.channel runs
 the deck once for each Csol.
+
+Every measured read follows the selection of the row before it in scan order, because the woken pixel's
+cascode gates take their charge from the shared bias lines at the start of its reset. The channel bench
+reads row 0 in full before the measured row 1, because a scan of the sequencer starts at row 0. In the
+tester's runs the row before the measured one (row 31 before row 0) is selected for the 200 ns after
+power-up, in which the bias settles, but not read; a full read there changed the trimmed reference slope
+by 0.27% at tt and doubled the run's CPU time. A bench read therefore comes within 0.5 us of power-up,
+while in a running array an idle input holds the trip point of its last reset and Rsol has long since let
+Csol settle (50 us through the two 10 pF capacitors). The benches therefore start the measured input (and
+in the channel bench also row 0's) at 0.6 V, a typical trip point. Started at 0 V, about 0.4 V would stay
+across Csol after the first reset, and Rsol would feed 40 nA into the virtual ground through the read,
+which adds 40 mV to every reading and lowers the sensing pixel's slope by 0.9% against its references, an
+error that a running array does not have.
 
 Pixel core layout
 -----------------
@@ -375,7 +370,69 @@ slow     56.74           100.05           1.763
 fast     41.43           68.94            1.664
 =======  ==============  ===============  ===================
 
+Sequencer flow
+--------------
+
+The read sequencer (errcap_seq, rtl/seq.sv) is synthesised, placed and routed by the stock
+OpenROAD-flow-scripts flow on the sky130hd platform. flow/config.mk holds the design's settings,
+flow/constraints.sdc its constraints and flow/post_cts.tcl the timing repair after clock tree synthesis.
+The command bench flow (errcap/flow.py, ``make flow``) runs the flow up to the final GDS with one make job
+and one OpenROAD thread, and then times the routed design. A run takes about 2.5 minutes. Its files are
+written to build/flow/ by hand and to the bench's own folder under signoff, in results/, reports/, logs/
+and objects/ below sky130hd/errcap_seq/base/.
+
+==========================  =========================================================================
+item                        setting
+==========================  =========================================================================
+die, core                   120 by 120 um, core inset by 10 um on every side
+placement density           0.40; the cells fill 38% of the core after routing (3726 um2, 59 flops)
+synthesis                   Yosys with the slang front end, without the platform's adder map
+clock                       clk, 5 ns from the port clk, uncertainty 0.2 ns for setup and 0.05 ns for
+                            hold, propagated after clock tree synthesis
+derate                      5% early and late (0.95 and 1.05) on cells and nets
+inputs                      reset and start, driven through a sky130_fd_sc_hd__buf_4, 0.5 to 1.0 ns
+                            after the rising edge of clk
+outputs                     every output loaded with 10 fF and sampled 0.25 ns before both edges of
+                            clk, so each must settle within half a period of the edge that moves it
+repair corners              slow (sky130_fd_sc_hd__ss_100C_1v60) and fast (sky130_fd_sc_hd__ff_n40C_1v95)
+                            in one session, with 0.1 ns of setup and hold margin
+==========================  =========================================================================
+
+The platform's adder map is left out because its half adders reach ABC as inputs without delay. ABC then
+built the slot compares from the carries of the slot incrementer, and those compares feed the half-period
+paths into the falling-edge flops, which missed setup by 1.2 ns at the slow corner. The stock repair
+after the clock tree is skipped and run from flow/post_cts.tcl instead, once the tree is marked as built
+(::clock_tree_built), the SDC is sourced again and the clock is propagated.
+
+The bench times the routed database (6_final.odb) with the flow's OpenRCX extraction (6_final.spef) and
+the committed SDC, in one OpenROAD session for each corner with only that corner's Liberty loaded. The
+extraction is the platform's single nominal one, so both corners share the same wiring parasitics. The
+Liberty corners are the kit's usual extremes for sky130hd, because the channel's slow and fast corners
+(1.71 V at 0 C, 1.89 V at 85 C) have no standard-cell view. Every driver must carry parasitics except the
+dummy loads that clock tree synthesis adds, whose outputs are unconnected. The bench prints the
+violations left by the detailed router, which its log and its DRC report must agree on, and the worst
+setup and hold slack at each corner. A failed flow, a time-out of 10 minutes for the flow or 3 minutes
+for a corner, a missing report or a line that cannot be read fails the bench.
+
+======================  ===================  ======  =====================
+row                     figure               value   limit
+======================  ===================  ======  =====================
+flow_routing            route_violations     0       at most 0
+flow_setup_slow         setup_slack_slow_ns  0.0721  at least 0 ns
+flow_hold_slow          hold_slack_slow_ns   0.254   at least 0 ns
+flow_setup_fast         setup_slack_fast_ns  1.1872  at least 0 ns
+flow_hold_fast          hold_slack_fast_ns   0.2141  at least 0 ns
+======================  ===================  ======  =====================
+
+At the slow corner the worst setup paths run from the slot counter through the slot compares into the
+falling-edge flops, which have half a period, and the flops' clock-to-output delay of about 0.7 ns takes
+much of it. The outputs that one edge moves and the bench samples before the other have half a period as
+well, less the 0.7 ns of the clock tree. The tools of the flow write settings under HOME and a Qt
+runtime folder, so the bench points HOME and XDG_RUNTIME_DIR at folders inside its own. The routed
+layout is shown in doc/sequencer_layout.png, drawn by ``make flow_plot`` (scripts/routed_png.py) from the
+GDS of the last ``make flow``.
+
 Not built yet
 -------------
 
-The real-number model and the flow of the sequencer are later work.
+The real-number model and the sequencer's testbenches are later work.

@@ -14,12 +14,14 @@ SUPPLIES = {"column": "i(vcolumn_supply)", "read": "i(vread_supply)", "buffer": 
             "bias": "i(vbias_supply)"}
 COLUMNS = ["v(xchannel.xhsig.hold)", "v(out)", "i(vvdd)", *SUPPLIES.values()]
 
-# the sequencer reads row 0 from 200 ns and the measured row 1 from 400 ns
-READ_INDEX = 2
+# the sequencer's first read, of row 0, starts on the second clock edge, one period after the edge
+# that takes the reset; the measured read of row 1 is the second
+FIRST_READ = 10e-9
+READ_INDEX = 1
 
 
 def reading(waves):
-    at_reference, at_signal = timing.reading_times(READ_INDEX)
+    at_reference, at_signal = timing.reading_times(READ_INDEX, FIRST_READ)
     out = waves["v(out)"]
     return value_at(waves["time"], out, at_signal) - value_at(waves["time"], out, at_reference)
 
@@ -39,12 +41,12 @@ def main(folder):
 
     sensitivity = (reading(high) - reading(low)) / (CSOL_HIGH - CSOL_LOW)
 
-    edge = timing.excitation_edge(READ_INDEX)
-    opens = timing.hold_opens(READ_INDEX)
+    edge = timing.excitation_edge(READ_INDEX, FIRST_READ)
+    opens = timing.hold_opens(READ_INDEX, FIRST_READ)
     time, hold_high, hold_low = on_common_time(high, low)
     settle = settle_time(time, hold_high, hold_low, edge, opens)
 
-    start = READ_INDEX * timing.READ
+    start = timing.read_start(READ_INDEX, FIRST_READ)
     supply = -mean_over(high["time"], high["i(vvdd)"], start, start + timing.READ)
     # each meter runs from the supply into its block, so its current is positive
     shares = {block: mean_over(high["time"], high[meter], start, start + timing.READ)

@@ -53,7 +53,7 @@ def pulse_edges(deck, source):
     scale = {"n": 1e-9, "": 1.0}
 
     def seconds(text):
-        text = re.sub(r"^\{preroll( \+ )?|\}$", "", text) or "0"
+        text = re.sub(r"^\{(preroll|first_read)( \+ )?|\}$", "", text) or "0"
         number, unit = re.fullmatch(r"([-\d.e+]+)([a-z]?)", text).groups()
         return float(number) * scale[unit]
 

@@ -88,14 +88,14 @@ module seq_tb;
             5: return 202.5;
             6: return 70.0;
             7: return 112.5;
-            8: return 120.0;
+            8: return 117.5;
             9: return 122.5;
             10: return 165.0;
-            11: return 167.5;
+            11: return 170.0;
             12: return 125.0;
             13: return 162.5;
-            14: return 170.0;
-            default: return 207.5;
+            14: return 172.5;
+            default: return 210.0;
         endcase
     endfunction
 
@@ -226,7 +226,7 @@ module seq_tb;
 
             wait_until(read_start(SCAN + row) + 162.0);
             reference = out;
-            wait_until(read_start(SCAN + row) + 207.0);
+            wait_until(read_start(SCAN + row) + 209.5);
             reading[row] = out - reference;
         end
     end
