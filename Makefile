@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES) pixel_core))
 
 SETUP := build/.python
 
-.PHONY: all netlists layout sim trim test review crossings mismatch flow flow_plot results clean
+.PHONY: all netlists layout sim trim test logic review crossings mismatch flow flow_plot results clean
 
 all: netlists
 
@@ -21,7 +21,12 @@ $(SETUP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/seq_cosim
+
+# the sequencer for ngspice's d_cosim, which loads it through the Icarus shim
+build/seq_cosim: rtl/seq.sv rtl/seq_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
 
 # xschem needs a writable HOME with .xschem, and undo in memory when several run at once
 build/xschem/%.spice: xschem/%.sch
@@ -52,6 +57,10 @@ trim: $(SETUP) netlists
 
 test: $(SETUP) netlists
 	$(PYTHON) -m pytest -q tests
+
+# the sequencer's testbench around the channel model and its reset test, in Icarus
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) -m errcap.logic
 
 # design-review runs at the three corners, written to doc/review_results.rst
 review: $(SETUP) netlists

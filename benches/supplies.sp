@@ -14,7 +14,8 @@ raux vaux_source vaux 50
 vprecharge vpre_source 0 0.6
 rpre vpre_source vpre 50
 
-* excitation: 10 MHz, 200 mV, 1 ns edges through 50 ohm, falling at 80 ns of each read
-.param excitation=0.2
-vexc exc_source 0 dc 0 ac 1 pulse(0 {excitation} 30n 1n 1n 49n 100n)
+* excitation: 10 MHz, 200 mV, 1 ns edges through 50 ohm, falling at 80 ns of each read; a bench whose
+* reads start later than 0 sets first_read after this file
+.param excitation=0.2 first_read=0
+vexc exc_source 0 dc 0 ac 1 pulse(0 {excitation} {first_read + 30n} 1n 1n 49n 100n)
 rexc exc_source exc 50
