@@ -233,29 +233,37 @@ breaks.
      - The channel bench read one row twice, so a row change was never judged; with row 0 after row 1,
        settling at slow took 19.7 ns against 15.5 ns.
      - moderate
-     - In the channel bench the measured read of row 0 follows a full read of row 31. In the tester's
-       reads (trim, mismatch and offset benches) the row before it in scan order is selected for the
-       first 200 ns, but the read phases start only with the measured read, so the first measured read
-       of a run follows no read (see D7). The woken pixel's cascode gates take about 60 fC from vcp and vcn, which
-       2.5 uA diodes restored only after the read; both diodes now run at 10 uA
-       (doc/notes/row-change-bias.md).
+     - The channel bench takes its phases and row select from the sequencer, which reads row 0 in full
+       before the measured read of row 1. In the tester's reads (trim, mismatch and offset benches) the
+       row before the measured one in scan order is selected for the first 200 ns but not read (see D7).
+       The woken pixel's cascode gates take about 60 fC from vcp and vcn, which 2.5 uA diodes restored
+       only after the read; both diodes now run at 10 uA (doc/notes/row-change-bias.md).
      - channel bench settle_ns (signoff run); tester reads.
    * - D7
      - ``make crossings``: after the trim, the sensing pixel read 3.159 mV/fF at ss, 1.71 V and 0 C, and
        3.231 mV/fF at ss with the capacitors low, above 3.09; ``make mismatch``: two of twelve samples
        read 3.158 and 3.162 mV/fF, both trimmed to gain code 5 with a reference error above +2%.
      - serious
-     - Not fixed yet. The cause was found on the ss, capacitors-low crossing at 1.80 V and 27 C: the
-       reference rows are read as one scan, so row 30 is the first read of the run and row 31 follows a
-       full read of row 30, and row 31 then reads 225.0 mV against 245.4 mV when it is the first read of
-       its own run. The reference slope is lowered by about 8%, the trim picks a larger Cf, and the
-       sensing pixel, read as the first read of its run, comes out 8% high. The sensing pixel itself
-       holds its slope from 1.80 V and 27 C (3.244) to 1.71 V and 0 C (3.229), so it is not a drift. The
-       fix is to start the read phases with the previous row's read in every tester run, so that each
-       measured read follows a full read as in a scan, and to find what the first read after power-up
-       carries that a later read does not.
-     - doc/crossings.rst, doc/mismatch.rst; the trim and mismatch benches of the signoff run met their
-       rows at the three corners and five samples.
+     - The reference rows are read as one scan, so row 30 was the first read of its run and row 31 the
+       second; at the ss, capacitors-low crossing row 31 read 225.0 mV as the second read and 245.4 mV as
+       a first read, and the reference slope came out about 8% low. The difference was the buffer's read
+       memory from a precharge too short to reset it (D8). With both precharges at 5 ns a read follows the
+       previous one by 0.013% of its reading, and a full read of the previous row before the first
+       measured read moved the trimmed reference slope by 0.27% at tt, so the tester's runs keep the
+       previous row selected but not read, because that read would double their CPU time
+       (doc/notes/reference-scan-first-read.md). The trim now reads 2.975 to 3.021 mV/fF at the four
+       crossings with codes 2 to 11.
+     - ``make crossings`` (doc/crossings.rst); ``make mismatch`` (doc/mismatch.rst); trim and mismatch
+       benches (signoff run).
+   * - D8
+     - With the bench phases on the edges that the sequencer makes from its 200 MHz clock, each precharge
+       first lasted 2.5 ns, and row 1 read 163.58 mV after row 0 at 10 fF and 168.05 mV after row 0 at
+       150 fF, a memory of 1.15% of the previous reading (tt, extracted core).
+     - serious
+     - The sequencer cuts half a clock period off the start of the first precharge and of the signal read,
+       so both precharges last 5 ns with 2.5 ns to the reads on each side; the same pair of scans reads
+       165.868 and 165.816 mV (doc/notes/precharge-length.md). The signal read now ends at 210 ns.
+     - tester scans of rows 0 and 1 at Csol 10 and 150 fF on row 0; sequencer bench phase edges.
    * - R9
      - With ff transistors and the capacitors high the target falls mid-step between codes 1 and 2, a
        quantisation of 2.33 to 2.41%, and with the other terms of the sensitivity budget the total reaches
