@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES) pixel_core))
 
 SETUP := build/.python
 
-.PHONY: all netlists layout sim trim test review crossings mismatch results clean
+.PHONY: all netlists layout sim trim test review crossings mismatch model-tables model-scan results clean
 
 all: netlists
 
@@ -64,6 +64,15 @@ mismatch: $(SETUP) netlists
 # each block's shortest bench and the trim at the crossings of the ranges, written to doc/crossings.rst
 crossings: $(SETUP) netlists
 	$(PYTHON) scripts/review.py crossings
+
+# the real-number model's 16 by 16 code tables at the three corners, written to doc/model_tables.rst; the
+# model bench is run into build/model/CORNER unless a run is already there
+model-tables: $(SETUP) netlists
+	$(PYTHON) scripts/model_runs.py tables
+
+# a 32-row column scan of the model at each corner's trimmed codes, written to doc/model_scan.rst
+model-scan: $(SETUP) netlists
+	$(PYTHON) scripts/model_runs.py scan
 
 # README results table from the last signoff run
 results:

@@ -17,7 +17,8 @@ def spectrum(path, name):
     return data["frequency"], data[name]
 
 
-def main(folder, temp_c):
+def estimate(folder, temp_c):
+    """Parts of the output noise from the files of a noise run, in V rms."""
     # tracking path at fol, filtered by the sampling gate into the hold; the gate's own
     # noise is the hold's kT/C, counted apart
     freq, track = spectrum(folder / "noise_track.txt", "onoise_spectrum")
@@ -36,14 +37,21 @@ def main(folder, temp_c):
     precharge = shared_ktc_rms(bufin_capacitance, HOLD, temp_c)
     total = np.sqrt(track_cds ** 2 + buffer_cds ** 2 + 2 * holds ** 2 + 2 * precharge ** 2)
 
-    print(f"out_mv_rms = {total * 1e3:.4f}")
-    print(f"track_cds_mv_rms = {track_cds * 1e3:.4f}")
-    print(f"buffer_cds_mv_rms = {buffer_cds * 1e3:.4f}")
-    print(f"track_sample_mv_rms = {spectrum_rms(freq, track) * 1e3:.4f}")
-    print(f"buffer_sample_mv_rms = {spectrum_rms(freq_buffer, buffer) * 1e3:.4f}")
-    print(f"hold_ktc_mv_rms = {holds * 1e3:.4f}")
-    print(f"precharge_ktc_mv_rms = {precharge * 1e3:.4f}")
-    print(f"bufin_ff = {bufin_capacitance * 1e15:.3f}")
+    return {"out": float(total), "track_cds": track_cds, "buffer_cds": buffer_cds,
+            "track_sample": spectrum_rms(freq, track), "buffer_sample": spectrum_rms(freq_buffer, buffer),
+            "hold_ktc": holds, "precharge_ktc": precharge, "bufin_capacitance": bufin_capacitance}
+
+
+def main(folder, temp_c):
+    parts = estimate(folder, temp_c)
+    print(f"out_mv_rms = {parts['out'] * 1e3:.4f}")
+    print(f"track_cds_mv_rms = {parts['track_cds'] * 1e3:.4f}")
+    print(f"buffer_cds_mv_rms = {parts['buffer_cds'] * 1e3:.4f}")
+    print(f"track_sample_mv_rms = {parts['track_sample'] * 1e3:.4f}")
+    print(f"buffer_sample_mv_rms = {parts['buffer_sample'] * 1e3:.4f}")
+    print(f"hold_ktc_mv_rms = {parts['hold_ktc'] * 1e3:.4f}")
+    print(f"precharge_ktc_mv_rms = {parts['precharge_ktc'] * 1e3:.4f}")
+    print(f"bufin_ff = {parts['bufin_capacitance'] * 1e15:.3f}")
 
 
 if __name__ == "__main__":
