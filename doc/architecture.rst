@@ -306,7 +306,13 @@ slow     56.74           100.05           1.763
 fast     41.43           68.94            1.664
 =======  ==============  ===============  ===================
 
+Real-number model
+-----------------
+
+The real-number model of the channel, its fit from block runs and its bench are described in the
+document *Real-number model*.
+
 Not built yet
 -------------
 
-The real-number model, the sequencer and its flow are later work.
+The sequencer and its flow are later work.

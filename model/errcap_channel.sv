@@ -36,14 +36,14 @@ module errcap_channel (
   // column: col relaxes from col_from towards col_to, starting at t_move
   real col_from, col_to, t_move;
   real hold_ref, hold_sig;
-  int  row;
+  int  active_row;
   bit  integrating, edge_in_reset;
   real exc_level;
 
-  task automatic set_csol(input int row_index, input real farads);
-    if (row_index < 0 || row_index >= SENSING_ROWS) $fatal(1, "set_csol: row %0d is not a sensing row", row_index);
+  task automatic set_csol(input int row, input real farads);
+    if (row < 0 || row >= SENSING_ROWS) $fatal(1, "set_csol: row %0d is not a sensing row", row);
     if (!(farads > 0.0)) $fatal(1, "set_csol: %g F is not positive", farads);
-    csol[row_index] = farads;
+    csol[row] = farads;
   endtask
 
   function automatic real monitor_capacitance();
@@ -135,7 +135,7 @@ module errcap_channel (
     hold_sig = 0.0;
     out = precharge_v;
     exc_level = 0.0;
-    row = -1;
+    active_row = -1;
     integrating = 0;
     edge_in_reset = 0;
   end
@@ -174,7 +174,7 @@ module errcap_channel (
 
   task automatic move(real charge);
     col_from = column();
-    col_to = col_to + charge / effective_cf(row);
+    col_to = col_to + charge / effective_cf(active_row);
     t_move = $realtime;
   endtask
 
@@ -200,18 +200,18 @@ module errcap_channel (
 
   always @(negedge rst) begin
     real residue;
-    row = selected_row();
-    if (row == -2) $error("errcap_channel: more than one row selected at %0t", $realtime);
-    integrating = row >= 0;
+    active_row = selected_row();
+    if (active_row == -2) $error("errcap_channel: more than one row selected at %0t", $realtime);
+    integrating = active_row >= 0;
     col_from = col_reset;
     col_to = col_reset;
     t_move = $realtime;
     if (integrating && edge_in_reset) begin
-      if (row < SENSING_ROWS)
-        residue = sensing_reset_q + sensing_reset_share * EXCITATION * source_capacitance(row);
+      if (active_row < SENSING_ROWS)
+        residue = sensing_reset_q + sensing_reset_share * EXCITATION * source_capacitance(active_row);
       else
-        residue = reference_reset_share * EXCITATION * source_capacitance(row);
-      col_from = col_reset + residue / effective_cf(row);
+        residue = reference_reset_share * EXCITATION * source_capacitance(active_row);
+      col_from = col_reset + residue / effective_cf(active_row);
       col_to = col_from;
     end
   end
@@ -221,10 +221,10 @@ module errcap_channel (
     real charge;
     charge = -(inj_q + offset_code * offset_q);
     if (edge_in_reset) begin
-      if (row < SENSING_ROWS)
-        charge += sensing_drift_q + sensing_drift_share * EXCITATION * source_capacitance(row);
+      if (active_row < SENSING_ROWS)
+        charge += sensing_drift_q + sensing_drift_share * EXCITATION * source_capacitance(active_row);
       else
-        charge += reference_drift_share * EXCITATION * source_capacitance(row);
+        charge += reference_drift_share * EXCITATION * source_capacitance(active_row);
     end
     move(charge);
   end
@@ -238,16 +238,16 @@ module errcap_channel (
     if (change != 0.0) begin
       if (rst === 1'b1) edge_in_reset = 1;
       else if (integrating) begin
-        if (row < SENSING_ROWS)
-          charge = EXCITATION * source_capacitance(row) + sensing_track_q;
+        if (active_row < SENSING_ROWS)
+          charge = EXCITATION * source_capacitance(active_row) + sensing_track_q;
         else
-          charge = EXCITATION * source_capacitance(row) * (1.0 + reference_track_share);
+          charge = EXCITATION * source_capacitance(active_row) * (1.0 + reference_track_share);
         move(-change * charge);
       end
     end
   end
 
-  always @(sel) if (integrating && selected_row() != row) integrating = 0;
+  always @(sel) if (integrating && selected_row() != active_row) integrating = 0;
 
   // holds
   always @(negedge smp_ref) hold_ref = hold_gain * follower() + hold_ref_pedestal + gaussian(hold_noise_v);

@@ -35,8 +35,9 @@ def corner_run(corner):
     figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", text, re.M))
     if "gain_code" not in figures or not (run / "model_params.txt").is_file():
         return None, f"the model bench failed at {corner} (see its log in build/model)"
-    supply = float(re.search(r"^SIGNOFF_VDD=(\S+)$", text, re.M).group(1))
-    temp = float(re.search(r"^SIGNOFF_TEMP=(\S+)$", text, re.M).group(1))
+    header = (run / "header.spice").read_text()
+    supply = float(re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.M).group(1))
+    temp = float(re.search(r"^\.temp\s+(\S+)", header, re.M).group(1))
     return {"run": run, "conditions": tester.Conditions(supply, temp), "figures": figures}, None
 
 

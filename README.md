@@ -86,7 +86,10 @@ make test     # netlists and the Python tests
 corner, and `make review` runs the design-review benches at the three corners and writes
 doc/review_results.rst. `make crossings` runs each block's shortest bench and the trim at the crossings of
 the specification's ranges (doc/crossings.rst), and `make mismatch` runs the mismatch bench over twelve
-samples of another draw (doc/mismatch.rst); both take longer than CI allows. Continuous integration
+samples of another draw (doc/mismatch.rst); both take longer than CI allows. `make model-tables` and
+`make model-scan` write the real-number model's code tables and a column scan at the three corners
+(doc/model_tables.rst, doc/model_scan.rst); the model itself is described in the document Real-number
+model. Continuous integration
 (`.ci/run`) builds the netlists and the layout, runs `make test`, runs `signoff run` on every
 configuration in signoff/ and prints signoff/pending.
 
@@ -98,7 +101,8 @@ configuration in signoff/ and prints signoff/pending.
 | spice/ | pixel_core, column and channel, hand-written SPICE above the leaves |
 | layout/ | the Magic script that draws the pixel core (`make layout`) |
 | benches/ | ngspice decks of the locked benches and their shared bench sources |
-| errcap/ | measurement and trim code (settling, noise, trim arithmetic, the tester) |
+| model/ | the real-number SystemVerilog model of the channel and the testbench through which the tester reads it |
+| errcap/ | measurement and trim code (settling, noise, trim arithmetic, the tester, the model's block runs and fit) |
 | review/ | design-review benches and their signoff configuration |
 | signoff/ | the sign-off configurations (the channel, and the drawn pixel core alone), the locked limits and the pending list |
 | tests/ | pytest cases, test inputs (cases/) and planted faults (faults/) |
