@@ -1,8 +1,6 @@
 * column slice: the ports of the column with rows 0, 30 and 31 drawn, and rows 1 to 29 and the column
-* wire lumped as their measured capacitance on col (idle_column, from the model's block runs), the part
-* of it to the supply and row lines (idle_supply) on vdd, so that col rises with the supply at power-up
-* as the full column does
-.param idle_column=1.1p idle_supply=0.5p
+* wire lumped as their measured capacitance on col (idle_column, from the model's block runs)
+.param idle_column=1.1p
 .subckt column in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 in19 in20 in21 in22 in23 in24 in25 in26 in27 in28 in29 in30 in31 col rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + inj g_in0 g_in1 g_in2 g_in3 o_in0 o_in1 o_in2 o_in3 vcn vcp vbpix vfb vaux vdd vss
 
@@ -19,8 +17,7 @@ xrow31 rst sel31 s31 sb31 r31 rb31 c31 cb31 vdd vss row_driver
 xpix31 in31 col r31 rb31 s31 sb31 c31 cb31 g0 g1 g2 g3 g_b0 g_b1 g_b2 g_b3
 + up0 up1 up2 up3 dn0 dn1 dn2 dn3 vcn vcp vbpix vfb vaux vdd vss pixel_core
 
-cidle col vss {idle_column - idle_supply}
-cidle_supply col vdd {idle_supply}
+cidle col vss {idle_column}
 
 * inputs of the lumped rows, tied for the operating point of the noise run
 rin1 in1 vss 1g

@@ -50,8 +50,12 @@ SLICE_READS = {
     "reference": dict(row=31, previous=30, offset=FIT_OFFSET, csol=FIT_LOW, excitation=True),
 }
 
+# the lumped rows hold col low at power-up, where the full column's idle pixels lift it with the supply,
+# so the first read of a slice run is not a read the tester would make; the measured read follows two
+# reads of the previous row
+READ_START = 400e-9
+
 # sample times within the measured read (s); each value is taken just before its switch opens
-READ_START = 200e-9
 REFERENCE_SAMPLE = 57.4e-9
 BEFORE_EDGE = 79e-9
 EDGE = 80e-9
@@ -134,14 +138,7 @@ def capacitance_deck():
         "vtrip trip 0 0.6",
         "xidle in_idle col_idle 0 vdd 0 vdd 0 vdd g_on g_on g_on g_on 0 0 0 0",
         "+ 0 0 0 0 vdd vdd vdd vdd vcn vcp vbpix vfb vaux vdd 0 pixel_core",
-        "",
-        "* the same idle pixel with its supply and the row lines at vdd driven, the column held",
-        "vsupply_idle vdd_idle 0 dc {vdd} ac 1",
-        "vmeter_idle col_meter 0 dc 1.0",
-        "cel_supply in_supply 0 80f",
-        "rin_supply in_supply trip 1g",
-        "xsupply in_supply col_meter 0 vdd_idle 0 vdd_idle 0 vdd_idle g_on g_on g_on g_on 0 0 0 0",
-        "+ 0 0 0 0 vdd_idle vdd_idle vdd_idle vdd_idle vcn vcp vbpix vfb vaux vdd_idle 0 pixel_core",
+
         "",
         ".control",
         "let index = 0",
@@ -158,8 +155,7 @@ def capacitance_deck():
         f"let reference31 = abs(imag(i(vmeter31))) / (2 * pi * {AC_FREQUENCY:g})",
         f"let monitor = abs(imag(i(vmeter_monitor))) / (2 * pi * {AC_FREQUENCY:g})",
         f"let idle = abs(imag(i(vcol_idle))) / (2 * pi * {AC_FREQUENCY:g})",
-        f"let idle_supply = abs(imag(i(vmeter_idle))) / (2 * pi * {AC_FREQUENCY:g})",
-        "echo \"c_idle_supply = $&idle_supply\"",
+
         "echo \"c_reference_30 = $&reference30\"",
         "echo \"c_reference_31 = $&reference31\"",
         "echo \"c_monitor = $&monitor\"",
@@ -169,7 +165,7 @@ def capacitance_deck():
 
 
 def parse_capacitances(output):
-    values = tester.Bench.measures(output, ["c_reference_30", "c_reference_31", "c_monitor", "c_idle", "c_idle_supply"])
+    values = tester.Bench.measures(output, ["c_reference_30", "c_reference_31", "c_monitor", "c_idle"])
     rows = re.findall(r"^code\s+(\d+)\s+feedback\s+(\S+)\s+input\s+(\S+)", output, re.M)
     codes = sorted(int(code) for code, _, _ in rows)
     if codes != list(CODES):
@@ -183,8 +179,8 @@ def parse_capacitances(output):
     return values
 
 
-def slice_deck(idle_column, idle_supply):
-    lines = [".option klu", f".param idle_column={idle_column:.6g} idle_supply={idle_supply:.6g}",
+def slice_deck(idle_column):
+    lines = [".option klu", f".param idle_column={idle_column:.6g}",
              f".param row_change={READ_START:.6g} next_row=-1 preroll=0", ".control",
              "save " + " ".join(WAVES)]
     for name, read in SLICE_READS.items():
@@ -202,7 +198,7 @@ def timing_end():
     return tester.timing.READ_SIGNAL_END
 
 
-def noise_deck(idle_column, idle_supply):
+def noise_deck(idle_column):
     text = (ROOT / "benches" / "noise.sp").read_text()
     if "$ROOT/spice/column.sp" not in text:
         raise FitError("noise bench no longer includes the column; the slice cannot stand in for it")
@@ -219,7 +215,7 @@ def noise_deck(idle_column, idle_supply):
     # The inputs of the idle reference rows are held at a trip point as the bench holds row 0's.
     held = "\n".join([".option rshunt=1e12", "vtrip_idle trip_idle 0 0.6",
                       "lhold_in30 xchannel.in30 trip_idle 1g", "lhold_in31 xchannel.in31 trip_idle 1g"])
-    return f".param idle_column={idle_column:.6g} idle_supply={idle_supply:.6g}\n{held}\n" + body
+    return f".param idle_column={idle_column:.6g}\n{held}\n" + body
 
 
 class BlockBench(tester.Bench):
@@ -249,9 +245,8 @@ def block_runs(folder, header, netlist, conditions):
 
     capacitances = parse_capacitances(bench.run("capacitance", conditions, capacitance_deck(), sources=[]))
     idle_column = (ROWS - DRAWN_ROWS) * capacitances["c_idle"] + ROWS * WIRE_PER_ROW
-    idle_supply = (ROWS - DRAWN_ROWS) * capacitances["c_idle_supply"]
-    bench.run("slice", conditions, slice_deck(idle_column, idle_supply), sources=SLICE_SOURCES)
-    bench.run("noise", conditions, noise_deck(idle_column, idle_supply), sources=[])
+    bench.run("slice", conditions, slice_deck(idle_column), sources=SLICE_SOURCES)
+    bench.run("noise", conditions, noise_deck(idle_column), sources=[])
 
     waves = {name: read_wrdata(folder / f"slice_{name}.txt", WAVES) for name in SLICE_READS}
     noise = estimate(folder, conditions.temp)

@@ -23,8 +23,7 @@ NOISE = {"track_cds": 0.3e-3, "hold_ktc": 0.2e-3, "buffer_cds": 0.1e-3, "prechar
 
 
 def capacitances():
-    values = {"c_reference_30": 24.4 * FF, "c_reference_31": 122.0 * FF, "c_monitor": 122.0 * FF, "c_idle": 35 * FF,
-              "c_idle_supply": 20 * FF}
+    values = {"c_reference_30": 24.4 * FF, "c_reference_31": 122.0 * FF, "c_monitor": 122.0 * FF, "c_idle": 35 * FF}
     for code in model.CODES:
         values[f"cf_{code}"] = (45 + 2.3 * code) * FF
         values[f"cin_{code}"] = 240 * FF - values[f"cf_{code}"]
@@ -55,7 +54,7 @@ def column_levels(read, parameters, caps):
 
 
 def waves(parameters, caps):
-    time = np.arange(0, 410, 0.25) * NS
+    time = np.arange(0, 610, 0.25) * NS
     relative = time - model.READ_START
     result = {}
     for name, read in model.SLICE_READS.items():
@@ -113,8 +112,7 @@ def test_fit_nan_noise_fails():
 
 def capacitance_output(codes=model.CODES, monitor="1.2e-13"):
     lines = [f"code {code} feedback {45 + 2.3 * code:.3f}e-15 input 2.4e-13" for code in codes]
-    lines += ["c_reference_30 = 2.4e-14", "c_reference_31 = 1.2e-13", f"c_monitor = {monitor}", "c_idle = 3.5e-14",
-              "c_idle_supply = 2e-14"]
+    lines += ["c_reference_30 = 2.4e-14", "c_reference_31 = 1.2e-13", f"c_monitor = {monitor}", "c_idle = 3.5e-14"]
     return "\n".join(lines) + "\n"
 
 
