@@ -13,6 +13,10 @@ after power-up, then the read (410 ns)                                        re
 trim bench at tt, eleven reads                     14.4 min CPU               own aim of 15 min a corner
 mismatch bench, one sample (five or six reads)     about 8 min CPU            30 min for five samples
 offset bench, one sample (two to four reads)       2.5 to 4 min CPU           none
+model bench at tt: block runs, the model's trim    8.5 min CPU on a loaded    own aim of about 5 min a
+and sweep, two tester reads                        machine (see below)        corner
+model bench at slow or fast: block runs at two     8.1 to 8.9 min CPU on a    own aim of about 5 min a
+conditions, two tester reads                       loaded machine             corner
 whole CI run (``.ci/run``), 8 cores                see below                  30 min on 8 cores, 120 min
                                                                               on 2 cores
 =================================================  =========================  ==========================
@@ -26,3 +30,8 @@ being read on its own.
 The speed of a read comes from starting each transient from power-up (uic) instead of an operating
 point, from a print step of 0.5 ns that does not bound the time step, from the KLU solver in the
 transient benches, and from a 24-transistor row driver.
+
+The model bench times were taken while the machine ran other transient benches on all eight cores with
+its memory full, and under that load one tester read took about 200 s of CPU against the 64 s above.
+Of the bench at tt, the block runs took about 110 s (the slice transients 90 s of it), the model's trim
+and sweep in Icarus under 1 s, and the two tester reads the rest.

@@ -152,14 +152,15 @@ errcap/model.py runs three decks at each set of conditions, each through the cor
 bench's netlist, with the drawn pixel core extracted:
 
 * the capacitance deck (AC at 1 MHz): refcaps and the monitor, the feedback and input capacitance of the
-  pixel core at the 16 gain codes, and the column capacitance of an idle pixel, in all and the part to its
-  supply and row lines;
+  pixel core at the 16 gain codes, and the column capacitance of an idle pixel;
 * the slice, benches/slice.sp in place of spice/column.sp under the channel's own sources: the code
   driver, rows 0, 30 and 31 with their row drivers and cores, and rows 1 to 29 and the column wire
-  lumped as 29 idle pixels and 32 wire pieces on col (the part of an idle pixel to the supply on vdd, so
-  that col rises with the supply at power-up as the full column does). Five transients of the tester's
-  read (a read of the previous row, then the measured read) at gain code 8: row 0 at offset code 7 with
-  Csol 10 and 150 fF, row 0 without excitation at offset codes 0 and 7, and row 31 after row 30;
+  lumped as 29 idle pixels and 32 wire pieces on col. Five transients at gain code 8: row 0 at offset
+  code 7 with Csol 10 and 150 fF, row 0 without excitation at offset codes 0 and 7, and row 31 after row
+  30. In each the measured read follows two reads of the previous row, not one as in the tester. The
+  lumped capacitance holds col near ground while the supply ramps, where the idle pixels of the full
+  column lift it to about 0.9 V, so the first read of a slice run ends far out of range and the buffer
+  would carry some of it into the next read;
 * the noise bench's deck with the slice in place of the column. The idle reference inputs of the slice
   are held at 0.6 V through 1 GH as the deck holds row 0's, and a 1 TOhm shunt on every node gives the
   floating electrodes of the lumped rows an operating point; it adds noise only below the band of the
@@ -190,18 +191,38 @@ the compile, a parse or the fit fails.
 Results
 -------
 
-RESULTS_TABLE
+Figures of ``signoff sim signoff/errcap.toml model`` at each corner. The CPU time is that of the whole
+bench on a machine loaded with other runs (see the document *CPU time*).
+
+======  ====  ======  ==============  ==============  =================  =============  ======  =======  ========
+corner  gain  offset  sens_mv_per_ff  model end       transistor end     sens_err_pct   inl     start_v  CPU
+        code  code    (model, 5 pt)   point (mV/fF)   point (mV/fF)                     (% FS)  (V)      (min)
+======  ====  ======  ==============  ==============  =================  =============  ======  =======  ========
+tt      6     7       2.9844          2.9852          2.9818             0.114          0.604   0.2823   8.5
+slow    2     5       3.0178          3.0188          3.0582             1.29           0.594   0.2704   8.9
+fast    11    9       2.9859          2.9867          2.9705             0.547          0.625   0.2970   8.1
+======  ====  ======  ==============  ==============  =================  =============  ======  =======  ========
+
+The rows model_agreement and model_sensitivity are met at the three corners. The slice is fitted at
+gain code 8, and the error grows with the distance of the trimmed code from it: the slow corner trims
+to code 2 and shows the largest error, with the model 1.3 % below the transistors.
+
+Two earlier versions of the slice were run. With rows 0 and 31 drawn and the measured read after a
+single read of the previous row, sens_err_pct was 0.022 % at tt, but the model's reference reads
+followed a first read of row 0 from power-up, which does not settle, and read 3 % high. With row 30
+added and the part of the idle pixels to the supply on vdd, sens_err_pct was 1.72 % at slow and 0.61 %
+at fast, and the slice took twice as long.
 
 The model's start level is that of a settled follower. In the transistors the signal hold, when its
 switch closes at 70 ns, shares the charge of the previous read with the follower's filter capacitor, and
 at the edge (79 ns) the hold still carries about 10 mV of it, so start_v of the model reads low by about
 that much. The reading is not affected, because the hold settles long before the signal sample.
 
-The reference reads are fitted to one read of row 31 after row 30, and the buffer's read of the
-reference hold keeps a few mV of the read before it, which the model takes as a fixed offset. The
-model's reference slope therefore differs from the transistors' by about 2 % at the nominal code, which
-can move the model's gain code from the transistor trim's by one step. The comparison is made at the
-model's codes, so this does not enter sens_err_pct.
+The reference rows share one fit, from a read of row 31, and their charges are taken in proportion to
+the reference capacitor, so row 30 (25 fF) reads about 6 mV below the transistors. At tt the model's
+reference slope is 2.4 % above the transistor trim's at gain code 8 and 1.2 % above at code 6, and both
+trims choose code 6. A difference of this size can move the model's gain code by one step from the
+transistor trim's. The comparison is made at the model's codes, so it does not enter sens_err_pct.
 
 Code tables and column scan
 ---------------------------
