@@ -46,7 +46,7 @@ SLICE_READS = {
     "low":       dict(row=0, previous=31, offset=FIT_OFFSET, csol=FIT_LOW, excitation=True),
     "high":      dict(row=0, previous=31, offset=FIT_OFFSET, csol=FIT_HIGH, excitation=True),
     "quiet":     dict(row=0, previous=31, offset=0, csol=FIT_LOW, excitation=False),
-    "quiet_on":  dict(row=0, previous=31, offset=FIT_OFFSET, csol=FIT_LOW, excitation=False),
+    "quiet_offset":  dict(row=0, previous=31, offset=FIT_OFFSET, csol=FIT_LOW, excitation=False),
     "reference": dict(row=31, previous=30, offset=FIT_OFFSET, csol=FIT_LOW, excitation=True),
 }
 
@@ -188,14 +188,10 @@ def slice_deck(idle_column):
                   f"alterparam gain_code = {FIT_GAIN}", f"alterparam offset_code = {read['offset']}",
                   f"alterparam csol = {read['csol']:.6g}",
                   f"alterparam excitation = {EXCITATION if read['excitation'] else 0}", "reset",
-                  f"tran 0.5n {READ_START + timing_end():.6g} uic",
+                  f"tran 0.5n {READ_START + tester.timing.READ_SIGNAL_END:.6g} uic",
                   "set wr_singlescale", "set wr_vecnames",
                   f"wrdata slice_{name}.txt " + " ".join(WAVES), "destroy all"]
     return "\n".join(lines + [".endc"])
-
-
-def timing_end():
-    return tester.timing.READ_SIGNAL_END
 
 
 def noise_deck(idle_column):
@@ -340,19 +336,19 @@ def fit(capacitances, waves, noise):
     # reset level and offset charges from the quiet reads
     col_reset = col["quiet"][REFERENCE_SAMPLE]
     inj_q = -(col["quiet"][BEFORE_EDGE] - col["quiet"][REFERENCE_SAMPLE]) * cf_quiet
-    offset_q = (-(col["quiet_on"][BEFORE_EDGE] - col["quiet_on"][REFERENCE_SAMPLE]) * cf_quiet - inj_q) / FIT_OFFSET
+    offset_q = (-(col["quiet_offset"][BEFORE_EDGE] - col["quiet_offset"][REFERENCE_SAMPLE]) * cf_quiet - inj_q) / FIT_OFFSET
     offset_charge = inj_q + FIT_OFFSET * offset_q
 
     # residue of the excitation edge in reset, and the drift up to the signal sample, for both kinds of row
-    def constant_and_share(name, low_charge, high_charge):
+    def constant_and_share(low_charge, high_charge):
         share = (high_charge - low_charge) / (EXCITATION * (high - low))
         return low_charge - share * EXCITATION * low, share
 
     reset_q, reset_share = constant_and_share(
-        "reset residue", (col["low"][REFERENCE_SAMPLE] - col_reset) * cf_low,
+        (col["low"][REFERENCE_SAMPLE] - col_reset) * cf_low,
         (col["high"][REFERENCE_SAMPLE] - col_reset) * cf_high)
     drift_q, drift_share = constant_and_share(
-        "drift", (col["low"][BEFORE_EDGE] - col["low"][REFERENCE_SAMPLE]) * cf_low + offset_charge,
+        (col["low"][BEFORE_EDGE] - col["low"][REFERENCE_SAMPLE]) * cf_low + offset_charge,
         (col["high"][BEFORE_EDGE] - col["high"][REFERENCE_SAMPLE]) * cf_high + offset_charge)
     reference_charge = EXCITATION * reference
     parameters.update(
