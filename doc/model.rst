@@ -27,7 +27,7 @@ Interface
      - excitation level, 1 for 200 mV
    * - sel[31:0]
      - in
-     - one-hot row select; the row selected when rst falls is the row read
+     - one-hot row select, read from the row that is selected when rst falls
    * - gain_code[3:0], offset_code[3:0]
      - in
      - trim codes
@@ -74,7 +74,7 @@ The read of a row runs as follows, with E = 200 mV.
 * The follower gives fol = ``fol_gain`` col + ``fol_offset``. Each hold tracks fol while its switch is
   closed and keeps ``hold_gain`` fol plus its pedestal when the switch opens, with a Gaussian sample of
   ``hold_noise_v``.
-* pre sets out to ``precharge_v``; rd_ref and rd_sig set out to ``read_gain`` times the hold plus the
+* pre sets out to ``precharge_v``, and rd_ref and rd_sig set out to ``read_gain`` times the hold plus the
   read's offset and a Gaussian sample of ``read_noise_v``.
 
 The noise figures are set so that the reading carries the noise estimate of the noise bench. The hold
@@ -151,23 +151,23 @@ Block runs
 errcap/model.py runs three decks at each set of conditions, each through the corner's header and the
 bench's netlist, with the drawn pixel core extracted:
 
-* the capacitance deck (AC at 1 MHz): refcaps and the monitor, the feedback and input capacitance of the
-  pixel core at the 16 gain codes, and the column capacitance of an idle pixel;
-* the slice, benches/slice.sp in place of spice/column.sp under the channel's own sources: the code
+* The capacitance deck (AC at 1 MHz): refcaps and the monitor, the feedback and input capacitance of the
+  pixel core at the 16 gain codes, and the column capacitance of an idle pixel.
+* The slice, benches/slice.sp in place of spice/column.sp under the channel's own sources: the code
   driver, rows 0, 30 and 31 with their row drivers and cores, and rows 1 to 29 and the column wire
   lumped as 29 idle pixels and 32 wire pieces on col. Five transients at gain code 8: row 0 at offset
   code 7 with Csol 10 and 150 fF, row 0 without excitation at offset codes 0 and 7, and row 31 after row
   30. In each the measured read follows two reads of the previous row, not one as in the tester. The
   lumped capacitance holds col near ground while the supply ramps, where the idle pixels of the full
   column lift it to about 0.9 V, so the first read of a slice run ends far out of range and the buffer
-  would carry some of it into the next read;
-* the noise bench's deck with the slice in place of the column. The idle reference inputs of the slice
+  would carry some of it into the next read.
+* The noise bench's deck with the slice in place of the column. The idle reference inputs of the slice
   are held at 0.6 V through 1 GH as the deck holds row 0's, and a 1 TOhm shunt on every node gives the
-  floating electrodes of the lumped rows an operating point; it adds noise only below the band of the
+  floating electrodes of the lumped rows an operating point. It adds noise only below the band of the
   run.
 
 An operating point that dynamic gmin stepping gives up on and true gmin stepping then reaches is
-accepted; every other ngspice error fails the fit.
+accepted. Every other ngspice error fails the fit.
 
 The bench
 ---------
@@ -236,6 +236,7 @@ build/model/CORNER, which they start when none is there.
 Planted fault
 -------------
 
-tests/faults/reference_five_by_eight.patch draws the 125 fF reference as 40 unit cells instead of 35. The
-trim takes it as 35 units, so the model's trimmed sensitivity falls below the window and the row
-model_sensitivity fails.
+tests/faults/reference_unit_count.patch draws the 125 fF reference with 38 unit cells instead of 35. The
+trim still takes it as 35 units, so it sets the gain about 10 % low, and the row model_sensitivity fails.
+A copy with the patch applied gave 2.713 mV/fF at tt (gain code 9) and 2.707 mV/fF at fast (code 14), with the transistors at those codes within 1.1 % of the model. With 40 unit cells the gain code at fast would run
+past 15 and the trim would stop with an error instead of giving a figure. At tt, 40 cells gave 2.53 mV/fF.
