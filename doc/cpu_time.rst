@@ -35,4 +35,4 @@ The model bench times were taken while the machine ran other transient benches o
 its memory full, and under that load one tester read took about 200 s of CPU against the 64 s above.
 Of the bench at tt, the block runs took about 110 s (the slice transients 90 s of it), the model's trim
 and sweep in Icarus under 1 s, and the two tester reads the rest. Under a lighter load later, the bench
-on a copy with the planted fault took 6.0 min at tt and 6.5 min at fast.
+on a copy with the planted fault took 6.0 min at tt, 6.2 min at slow and 6.5 min at fast.

@@ -238,5 +238,5 @@ Planted fault
 
 tests/faults/reference_unit_count.patch draws the 125 fF reference with 38 unit cells instead of 35. The
 trim still takes it as 35 units, so it sets the gain about 10 % low, and the row model_sensitivity fails.
-A copy with the patch applied gave 2.713 mV/fF at tt (gain code 9) and 2.707 mV/fF at fast (code 14), with the transistors at those codes within 1.1 % of the model. With 40 unit cells the gain code at fast would run
+A copy with the patch applied gave 2.713 mV/fF at tt (gain code 9), 2.668 mV/fF at slow (code 5) and 2.707 mV/fF at fast (code 14), with the transistors at those codes within 1.1 % of the model. With 40 unit cells the gain code at fast would run
 past 15 and the trim would stop with an error instead of giving a figure. At tt, 40 cells gave 2.53 mV/fF.
