@@ -204,8 +204,8 @@ fast    11    9       2.9859          2.9867          2.9705             0.547  
 ======  ====  ======  ==============  ==============  =================  =============  ======  =======  ========
 
 The rows model_agreement and model_sensitivity are met at the three corners. The slice is fitted at
-gain code 8, and the error grows with the distance of the trimmed code from it: the slow corner trims
-to code 2 and shows the largest error, with the model 1.3 % below the transistors.
+gain code 8. The slow corner trims furthest from it, to code 2, and shows the largest error, with the
+model 1.3 % below the transistors.
 
 Two earlier versions of the slice were run. With rows 0 and 31 drawn and the measured read after a
 single read of the previous row, sens_err_pct was 0.022 % at tt, but the model's reference reads
@@ -213,13 +213,15 @@ followed a first read of row 0 from power-up, which does not settle, and read 3 
 added and the part of the idle pixels to the supply on vdd, sens_err_pct was 1.72 % at slow and 0.61 %
 at fast, and the slice took twice as long.
 
-The model's start level is that of a settled follower. In the transistors the signal hold, when its
-switch closes at 70 ns, shares the charge of the previous read with the follower's filter capacitor, and
-at the edge (79 ns) the hold still carries about 10 mV of it, so start_v of the model reads low by about
-that much. The reading is not affected, because the hold settles long before the signal sample.
+The model's start level is that of a settled follower, and it is not judged. Against the transistors'
+signal hold just before the edge in the bench's two tester reads it reads 3 to 8 mV low at tt, about
+40 mV low at slow and about 20 mV high at fast. Part of it is known: in the transistors the signal hold,
+when its switch closes at 70 ns, shares the charge of the previous read with the follower's filter
+capacitor, and at the edge the hold still carries some of it. The rest was not traced. The reading is not
+affected by the first part, because the hold settles long before the signal sample.
 
 The reference rows share one fit, from a read of row 31, and their charges are taken in proportion to
-the reference capacitor, so row 30 (25 fF) reads about 6 mV below the transistors. At tt the model's
+the reference capacitor, so row 30 (25 fF) reads 6 to 7 mV below the transistors at tt. At tt the model's
 reference slope is 2.4 % above the transistor trim's at gain code 8 and 1.2 % above at code 6, and both
 trims choose code 6. A difference of this size can move the model's gain code by one step from the
 transistor trim's. The comparison is made at the model's codes, so it does not enter sens_err_pct.
