@@ -13,8 +13,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES) pixel_core))
 
 SETUP := build/.python
 
-.PHONY: all netlists layout sim trim test logic review crossings mismatch flow flow_plot results clean
-
+.PHONY: all netlists layout sim trim test logic review crossings mismatch flow flow_plot model-tables model-scan results clean
 all: netlists
 
 $(SETUP): requirements.txt
@@ -83,6 +82,14 @@ flow_plot:
 	HOME=$(CURDIR)/build/flow/home klayout -zz -r scripts/routed_png.py \
 	  -rd gds=build/flow/results/sky130hd/errcap_seq/base/6_final.gds -rd png=doc/sequencer_layout.png
 
+# the real-number model's 16 by 16 code tables at the three corners, written to doc/model_tables.rst; the
+# model bench is run into build/model/CORNER unless a run is already there
+model-tables: $(SETUP) netlists
+	$(PYTHON) scripts/model_runs.py tables
+
+# a 32-row column scan of the model at each corner's trimmed codes, written to doc/model_scan.rst
+model-scan: $(SETUP) netlists
+	$(PYTHON) scripts/model_runs.py scan
 # README results table from the last signoff run
 results:
 	$(PYTHON) scripts/results_table.py

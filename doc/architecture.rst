@@ -432,7 +432,8 @@ runtime folder, so the bench points HOME and XDG_RUNTIME_DIR at folders inside i
 layout is shown in doc/sequencer_layout.png, drawn by ``make flow_plot`` (scripts/routed_png.py) from the
 GDS of the last ``make flow``.
 
-Not built yet
--------------
+Real-number model
+-----------------
 
-The real-number model and the sequencer's testbenches are later work.
+The real-number model of the channel, its fit from block runs and its bench are described in the
+document *Real-number model*.

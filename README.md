@@ -90,7 +90,10 @@ and fast corners (errcap architecture, section Sequencer flow). `make trim CORNE
 corner, `make sim BENCH=channel CORNER=tt` runs one bench at one corner, and `make review` runs the design-review benches at the three corners and writes
 doc/review_results.rst. `make crossings` runs each block's shortest bench and the trim at the crossings of
 the specification's ranges (doc/crossings.rst), and `make mismatch` runs the mismatch bench over twelve
-samples of another draw (doc/mismatch.rst); both take longer than CI allows. Continuous integration
+samples of another draw (doc/mismatch.rst); both take longer than CI allows. `make model-tables` and
+`make model-scan` write the real-number model's code tables and a column scan at the three corners
+(doc/model_tables.rst, doc/model_scan.rst); the model itself is described in the document Real-number
+model. Continuous integration
 (`.ci/run`) builds the netlists and the layout, runs `make test`, runs `signoff run` on every
 configuration in signoff/ and prints signoff/pending.
 
@@ -103,7 +106,8 @@ configuration in signoff/ and prints signoff/pending.
 | layout/ | the Magic script that draws the pixel core (`make layout`) |
 | benches/ | ngspice decks of the locked benches and their shared bench sources |
 | rtl/ | the read sequencer, its wrapper for ngspice's d_cosim and its testbenches (tb/) |
-| errcap/ | measurement and trim code (settling, noise, trim arithmetic, the tester), the runners of the channel and logic benches, and the flow bench |
+| model/ | the real-number SystemVerilog model of the channel and the testbench through which the tester reads it |
+| errcap/ | measurement and trim code (settling, noise, trim arithmetic, the tester, the model's block runs and fit), the runners of the channel and logic benches, and the flow bench |
 | flow/ | the sequencer's OpenROAD flow settings, its SDC and the repair after clock tree synthesis |
 | review/ | design-review benches and their signoff configuration |
 | signoff/ | the sign-off configurations (the channel, and the drawn pixel core alone), the locked limits and the pending list |
