@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES) pixel_core))
 
 SETUP := build/.python
 
-.PHONY: all netlists layout sim trim test logic review crossings mismatch flow flow_plot model-tables model-scan results clean
+.PHONY: all netlists layout sim trim test logic review crossings mismatch flow flow_plot model-tables model-params model-scan results clean
 all: netlists
 
 $(SETUP): requirements.txt
@@ -86,6 +86,10 @@ flow_plot:
 # model bench is run into build/model/CORNER unless a run is already there
 model-tables: $(SETUP) netlists
 	$(PYTHON) scripts/model_runs.py tables
+
+# the typical corner's fitted parameters for the logic bench, written to model/params_tt.txt
+model-params: $(SETUP) netlists
+	$(PYTHON) scripts/model_runs.py params
 
 # a 32-row column scan of the model at each corner's trimmed codes, written to doc/model_scan.rst
 model-scan: $(SETUP) netlists

@@ -17,7 +17,7 @@ from errcap.waveform import WaveformError, read_wrdata
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = [ROOT / "model" / "errcap_channel.sv", ROOT / "model" / "read_bench.sv"]
 SLICE_SOURCES = ["benches/electrode.sp", "benches/supplies.sp", "benches/phases.sp", "benches/slice.sp",
-                 "spice/channel.sp", "benches/array.sp"]
+                 "spice/channel.sp", "benches/array.sp", "benches/rows.sp"]
 
 CODES = range(16)
 PARAMETERS = ([f"cf_{code}" for code in CODES] + [f"cin_{code}" for code in CODES] + [

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the results table of README.md from the last signoff run of signoff/errcap.toml.
+"""Write the results tables of README.md and of the datasheet from the last signoff run of signoff/errcap.toml.
 
 The measured ranges come from the run's values.csv and each row's verdict from its report.json, as
 signoff judged it; this script judges nothing itself."""
@@ -17,12 +17,15 @@ VALUES = RUN / "spec" / "values.csv"
 REPORT = RUN / "report.json"
 START = "<!-- results: written by scripts/results_table.py -->"
 END = "<!-- end of results -->"
+RST_START = ".. results: written by scripts/results_table.py"
+RST_END = ".. end of results"
 
 
 def limits():
     rows = {}
-    for spec in tomllib.loads((ROOT / "signoff" / "errcap.limits.toml").read_text())["spec"]:
-        rows[spec["name"]] = spec
+    for name in ("errcap.limits.toml", "errcap.toml"):
+        for spec in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", []):
+            rows[spec["name"]] = spec
     return rows
 
 
@@ -40,6 +43,8 @@ NETLISTS = {
     "channel": "extracted core", "trim": "extracted core", "mismatch": "extracted core",
     "offset": "extracted core", "noise": "extracted core", "buffer": "schematic",
     "integrator": "row 0 schematic, idle rows extracted",
+    "model": "model fitted to block runs of the extracted core, against the extracted core",
+    "seq": "RTL in Icarus with the model", "flow": "routed sequencer, sky130hd cells",
 }
 
 
@@ -100,13 +105,46 @@ def main():
                      f"| {netlist} | {verdict} |")
     lines += ["", END]
 
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if START not in text or END not in text:
-        raise SystemExit("README.md has no results markers")
-    head, rest = text.split(START, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + "\n".join(lines) + tail)
+    replace_block(ROOT / "README.md", lines, START, END)
+    replace_block(ROOT / "doc" / "datasheet.rst", corner_table(specs, values, judged), RST_START, RST_END)
+
+
+def replace_block(path, lines, start, end):
+    text = path.read_text()
+    if start not in text or end not in text:
+        raise SystemExit(f"{path.name} has no results markers")
+    head, rest = text.split(start, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(head + "\n".join([start] + lines[1:-1] + [end]) + tail)
+
+
+def corner_table(specs, values, judged):
+    """The datasheet's table: one column a corner, and the runs at other conditions in a column of their own."""
+    corners = ("tt", "slow", "fast")
+    header = ("row", "limit", "unit", *corners, "other runs", "netlist", "verdict")
+    rows = []
+    for name, spec in specs.items():
+        found = values.get(name, [])
+        cells = []
+        for corner in corners:
+            numbers = [float(row["value"]) for row in found if row["where"] == corner]
+            cells.append(f"{numbers[0]:.4g}" if len(numbers) == 1 else "")
+        others = [row for row in found if row["where"] not in corners]
+        if others:
+            numbers = [float(row["value"]) for row in others]
+            samples = sum(" sample " in row["where"] for row in others)
+            span = f"{min(numbers):.4g}" if min(numbers) == max(numbers) else f"{min(numbers):.4g} to {max(numbers):.4g}"
+            label = f"{samples} samples at tt" if samples else ", ".join(sorted({row["where"] for row in others}))
+            cells.append(f"{span} ({label})")
+        else:
+            cells.append("")
+        netlist = NETLISTS.get(spec["figure"].split(".")[0], "") if found else ""
+        rows.append((name, bound(spec), spec.get("unit", ""), *cells, netlist, judged.get(name, "not judged")))
+    lines = [START, "", ".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + ["", END]
 
 
 if __name__ == "__main__":
