@@ -79,7 +79,7 @@ flow:
 
 # plot of the routed sequencer from the last `make flow`
 flow_plot:
-	HOME=$(CURDIR)/build/flow/home klayout -zz -r scripts/routed_png.py \
+	HOME=$(CURDIR)/build/flow/home klayout -zz -r scripts/layout_png.py -rd layers=routing -rd width=700 \
 	  -rd gds=build/flow/results/sky130hd/errcap_seq/base/6_final.gds -rd png=doc/sequencer_layout.png
 
 # the real-number model's 16 by 16 code tables at the three corners, written to doc/model_tables.rst; the

@@ -429,7 +429,7 @@ falling-edge flops, which have half a period, and the flops' clock-to-output del
 much of it. The outputs that one edge moves and the bench samples before the other have half a period as
 well, less the 0.7 ns of the clock tree. The tools of the flow write settings under HOME and a Qt
 runtime folder, so the bench points HOME and XDG_RUNTIME_DIR at folders inside its own. The routed
-layout is shown in doc/sequencer_layout.png, drawn by ``make flow_plot`` (scripts/routed_png.py) from the
+layout is shown in doc/sequencer_layout.png, drawn by ``make flow_plot`` (scripts/layout_png.py) from the
 GDS of the last ``make flow``.
 
 Real-number model

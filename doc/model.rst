@@ -19,9 +19,9 @@ Interface
      - use
    * - rst, smp_ref, inj, smp_sig, pre, rd_ref, rd_sig
      - in
-     - read phases, as benches/phases.sp drives them (rst 0 to 37.5 ns, smp_ref 45 to 57.5, inj 65 to
-       202.5, smp_sig 70 to 112.5, pre 120 to 122.5 and 165 to 167.5, rd_ref 125 to 162.5, rd_sig 170 to
-       207.5 of each 200 ns read)
+     - read phases from the sequencer, with the edges that benches/phases.sp also drives (rst 0 to 37.5
+       ns, smp_ref 45 to 57.5, inj 65 to 202.5, smp_sig 70 to 112.5, pre 117.5 to 122.5 and 165 to 170,
+       rd_ref 125 to 162.5, rd_sig 172.5 to 210 of each 200 ns read)
    * - exc
      - in
      - excitation level, 1 for 200 mV
@@ -184,8 +184,9 @@ reads with the model's own two reads at the same points:
 
    \mathrm{sens\_err\_pct} = 100\,\frac{|S_{model} - S_{transistor}|}{S_{transistor}}
 
-The row model_agreement holds sens_err_pct to 2 % and the row model_sensitivity holds the model's
-trimmed sensitivity to 2.91 to 3.09 mV/fF at every corner. The bench exits non-zero when a simulation,
+The row model_agreement holds sens_err_pct to 2 % at every corner, and the project's row
+model_sensitivity holds the model's trimmed sensitivity to 2.91 to 3.09 mV/fF at tt, where the planted
+fault below is judged. The bench exits non-zero when a simulation,
 the compile, a parse or the fit fails.
 
 Results

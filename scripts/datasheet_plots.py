@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Draw the datasheet's curves from the run folders that made its figures.
+
+usage: datasheet_plots.py [RUN]
+
+RUN is the folder of a `signoff run signoff/errcap.toml` (default build/signoff/errcap). The trim codes
+at the crossings and over the mismatch samples come from the folders of `make crossings` and
+`make mismatch` under build/. Every plot names the runs it was drawn from.
+"""
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from errcap import timing  # noqa: E402
+from errcap.channel_post import COLUMNS, READ_INDEX, on_common_time  # noqa: E402
+from errcap.waveform import read_wrdata  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+CROSSINGS = ("ss_cold", "ff_hot_low", "ss_passives_low", "ff_passives_high")
+SIZE = (5.0, 3.2)
+DPI = 100
+
+
+class PlotError(Exception):
+    pass
+
+
+def bench_folder(run, bench, corner):
+    folder = run / "spec" / bench / corner
+    if not folder.is_dir():
+        raise PlotError(f"{folder}: no such run folder")
+    return folder
+
+
+def figures(log_path):
+    text = log_path.read_text()
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def sweep_points(log_path):
+    points = re.findall(r"^Csol (\d+) fF: reading (\S+) mV", log_path.read_text(), re.M)
+    if len(points) < 5:
+        raise PlotError(f"{log_path}: {len(points)} sweep points, expected five")
+    points = points[-5:]
+    return np.array([float(csol) for csol, _ in points]), np.array([float(reading) for _, reading in points])
+
+
+def save(figure, name, source):
+    figure.text(0.01, 0.01, source, fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    path = ROOT / "doc" / name
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path.relative_to(ROOT)}")
+
+
+def reading_plot(run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        log = bench_folder(run, "trim", corner) / "command.log"
+        csol, reading = sweep_points(log)
+        slope = figures(log)["sens_mv_per_ff"]
+        axes.plot(csol, reading, "o-", label=f"{corner}, {slope:.3f} mV/fF")
+    axes.set_xlabel("Csol (fF)")
+    axes.set_ylabel("reading (mV)")
+    axes.set_title("Trimmed reading against Csol, extracted core", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, "datasheet_reading.png", "trim bench of signoff run signoff/errcap.toml")
+
+
+def settling_plot(run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    edge = timing.excitation_edge(READ_INDEX)
+    opens = timing.hold_opens(READ_INDEX)
+    for corner in CORNERS:
+        folder = bench_folder(run, "channel", corner)
+        high = read_wrdata(folder / "channel_150.txt", COLUMNS)
+        low = read_wrdata(folder / "channel_10.txt", COLUMNS)
+        time, hold_high, hold_low = on_common_time(high, low)
+        difference = hold_high - hold_low
+        window = (time >= edge - 2e-9) & (time <= opens)
+        final = np.interp(opens, time, difference)
+        start = np.interp(edge, time, difference)
+        error = (difference[window] - final) / (final - start) * 100
+        axes.plot((time[window] - edge) * 1e9, error, label=corner)
+    axes.axhspan(-1, 1, color="0.85")
+    axes.axvline(30, color="0.5", linestyle="--", linewidth=0.8)
+    axes.set_ylim(-10, 10)
+    axes.set_xlabel("time after the excitation edge (ns)")
+    axes.set_ylabel("error of the 150 fF - 10 fF step (%)")
+    axes.set_title("Signal-hold settling, extracted core", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, "datasheet_settling.png", "channel bench of signoff run signoff/errcap.toml")
+
+
+def trim_codes_plot(run):
+    cases = []
+    for corner in CORNERS:
+        values = figures(bench_folder(run, "trim", corner) / "command.log")
+        cases.append((corner, values["gain_code"], values["offset_code"]))
+    crossings = ROOT / "build" / "review"
+    for crossing in CROSSINGS:
+        log = crossings / f"crossings.trim.{crossing}" / "spec" / "trim" / crossing / "command.log"
+        values = figures(log) if log.exists() else {}
+        if "gain_code" in values:
+            cases.append((crossing, values["gain_code"], values["offset_code"]))
+    mismatch = sorted((ROOT / "build" / "mismatch" / "spec" / "mismatch").glob("tt_sample_*/command.log"))
+    gains = [figures(log).get("gain_code") for log in mismatch]
+    gains = [gain for gain in gains if gain is not None]
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    positions = np.arange(len(cases))
+    axes.bar(positions - 0.2, [gain for _, gain, _ in cases], width=0.4, label="gain code")
+    axes.bar(positions + 0.2, [offset for _, _, offset in cases], width=0.4, label="offset code")
+    labels = [name for name, _, _ in cases]
+    if gains:
+        spot = len(cases)
+        axes.plot(np.full(len(gains), spot - 0.2), gains, "k_", markersize=12, label="gain code, mismatch")
+        labels.append(f"mismatch ({len(gains)})")
+    axes.set_xticks(np.arange(len(labels)))
+    axes.set_xticklabels(labels, rotation=30, ha="right", fontsize=7)
+    axes.set_ylim(0, 15.5)
+    axes.set_ylabel("code")
+    axes.set_title("Trim codes over corners, crossings and mismatch", fontsize=9)
+    axes.grid(axis="y", alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, "datasheet_trim_codes.png",
+         "trim bench of signoff run signoff/errcap.toml; make crossings; make mismatch")
+
+
+def noise_plot(run):
+    folders = sorted((run / "spec" / "noise").glob("tt*"))
+    if not folders:
+        raise PlotError(f"{run / 'spec' / 'noise'}: no noise run at tt")
+    figure, axes = plt.subplots(figsize=SIZE)
+    for folder in folders:
+        for name, label in (("noise_track.txt", "tracking path at fol"), ("noise_buffer.txt", "buffer read at out")):
+            data = read_wrdata(folder / name, ["onoise_spectrum"], scale="frequency")
+            axes.loglog(data["frequency"], data["onoise_spectrum"] * 1e9, label=f"{label}, {folder.name}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("noise density (nV/rtHz)")
+    axes.set_title("Output noise spectra (.noise), extracted core", fontsize=9)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=6)
+    save(figure, "datasheet_noise.png", "noise bench of signoff run signoff/errcap.toml")
+
+
+def main(run):
+    run = Path(run).resolve()
+    for plot in (reading_plot, settling_plot, trim_codes_plot, noise_plot):
+        plot(run)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "errcap")
+    except (PlotError, OSError, KeyError, ValueError) as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        sys.exit(1)
