@@ -223,6 +223,10 @@ integrator    deck                     loop gain of row 0 with electrode and ful
                                        150 fF, and in reset; supply ramp in reset                 startup_ns
 seq           command (make logic)     the sequencer's testbench around the channel model and     failures, reset_unknowns
                                        its reset test, in Icarus
+model         command                  block runs of the extracted core, fit, the tester's trim   sens_mv_per_ff, sens_err_pct, codes
+                                       on the model, two tester reads at the model's codes
+flow          command (make flow)      the sequencer through the stock OpenROAD flow, timed at    route_violations, setup and hold slack at
+                                       slow and fast                                              slow and fast
 ============  =======================  =========================================================  =============================================
 
 Settling is measured on the difference of the Csol 150 fF and 10 fF signal-hold waveforms, which cancels
@@ -418,16 +422,18 @@ for a corner, a missing report or a line that cannot be read fails the bench.
 row                     figure               value   limit
 ======================  ===================  ======  =====================
 flow_routing            route_violations     0       at most 0
-flow_setup_slow         setup_slack_slow_ns  0.0721  at least 0 ns
-flow_hold_slow          hold_slack_slow_ns   0.254   at least 0 ns
-flow_setup_fast         setup_slack_fast_ns  1.1872  at least 0 ns
-flow_hold_fast          hold_slack_fast_ns   0.2141  at least 0 ns
+flow_setup_slow         setup_slack_slow_ns  0.143   at least 0 ns
+flow_hold_slow          hold_slack_slow_ns   0.4266  at least 0 ns
+flow_setup_fast         setup_slack_fast_ns  1.2619  at least 0 ns
+flow_hold_fast          hold_slack_fast_ns   0.2111  at least 0 ns
 ======================  ===================  ======  =====================
 
-At the slow corner the worst setup paths run from the slot counter through the slot compares into the
-falling-edge flops, which have half a period, and the flops' clock-to-output delay of about 0.7 ns takes
-much of it. The outputs that one edge moves and the bench samples before the other have half a period as
-well, less the 0.7 ns of the clock tree. The tools of the flow write settings under HOME and a Qt
+The cuts are decoded on the rising edge and only copied by the falling-edge flops, so no logic sits in a
+half-period path between flops; with the compares in that path the slow corner had 0.07 ns of setup
+slack. The worst setup path at slow now runs from a phase's rising-edge flop through its output gate to
+the port (held_smp_ref to smp_ref, 0.143 ns), because an output that one edge moves must settle before
+the bench samples it ahead of the other, half a period less the 0.7 ns of the clock tree. The slow
+Liberty (1.60 V, 100 C) is harsher than the channel's slow corner (1.71 V, 0 C). The tools of the flow write settings under HOME and a Qt
 runtime folder, so the bench points HOME and XDG_RUNTIME_DIR at folders inside its own. The routed
 layout is shown in doc/sequencer_layout.png, drawn by ``make flow_plot`` (scripts/layout_png.py) from the
 GDS of the last ``make flow``.

@@ -264,6 +264,43 @@ breaks.
        so both precharges last 5 ns with 2.5 ns to the reads on each side; the same pair of scans reads
        165.868 and 165.816 mV (doc/notes/precharge-length.md). The signal read now ends at 210 ns.
      - tester scans of rows 0 and 1 at Csol 10 and 150 fF on row 0; sequencer bench phase edges.
+   * - D9
+     - The sequencer's falling-edge flops took slot compares straight from the rising-edge slot counter,
+       so the flow met setup at slow by 0.07 ns.
+     - moderate
+     - Each cut is decoded on the rising edge into a flop and only copied on the falling edge; the same
+       phases come out (Icarus, every edge) and the slow setup slack is 0.143 ns, now on the outputs,
+       with the slow Liberty at 1.60 V and 100 C.
+     - flow bench (signoff run); logic bench phase edges.
+   * - D10
+     - In the channel bench a second transient after ``reset`` cannot restart the Icarus co-simulation;
+       ngspice only warns, and every phase stays low through the second Csol run.
+     - serious
+     - errcap.channel runs the deck in one ngspice process for each Csol and fails a run on that warning
+       as on an error. XSPICE also lowers trtol to 1 when a code model is present; the deck sets it back to
+       7 so that the time step follows the benches with their own phase sources.
+     - channel bench (signoff run, three corners): 2.366 to 3.272 mV/fF against 2.320 to 3.302 with the
+       bench's own sources at the crossings.
+   * - D11
+     - Icarus takes an unknown if condition as false, so a flop left out of the reset that reaches no
+       output unknown (the running flag, the row counter) passes the reset test.
+     - moderate
+     - Not fixed: the test counts what it can see. The planted logic fault leaves the start request out of
+       the reset, which does reach the outputs, and the reset test catches it.
+     - seq bench; fault seq_pending_reset.
+   * - D12
+     - The model agrees with the transistors within 1.39% at slow, 0.6% inside the model_agreement row,
+       because the slice is fitted at gain code 8 and slow trims to code 2; the model's trim there takes
+       code 2 where the transistors' takes 3.
+     - moderate
+     - No change yet; a fit at the trimmed code would need a second slice run at each corner, which the
+       CI budget does not hold (doc/cpu_time.rst).
+     - model bench (signoff run).
+   * - D13
+     - The whole CI run took 29.1 minutes on 8 cores, within the 30-minute budget by less than a minute.
+     - moderate
+     - No change yet. The offset bench (58 minutes of the 180 CPU minutes) is the first place to shorten.
+     - doc/cpu_time.rst.
    * - R9
      - With ff transistors and the capacitors high the target falls mid-step between codes 1 and 2, a
        quantisation of 2.33 to 2.41%, and with the other terms of the sensitivity budget the total reaches

@@ -192,21 +192,22 @@ the compile, a parse or the fit fails.
 Results
 -------
 
-Figures of ``signoff sim signoff/errcap.toml model`` at each corner. The CPU time is that of the whole
-bench on a machine loaded with other runs (see the document *CPU time*).
+Figures of the model bench in the signoff run of continuous integration (``signoff run
+signoff/errcap.toml``), with the wall time of each run while signoff kept 8 cores busy.
 
 ======  ====  ======  ==============  ==============  =================  =============  ======  =======  ========
-corner  gain  offset  sens_mv_per_ff  model end       transistor end     sens_err_pct   inl     start_v  CPU
+corner  gain  offset  sens_mv_per_ff  model end       transistor end     sens_err_pct   inl     start_v  time
         code  code    (model, 5 pt)   point (mV/fF)   point (mV/fF)                     (% FS)  (V)      (min)
 ======  ====  ======  ==============  ==============  =================  =============  ======  =======  ========
-tt      6     7       2.9844          2.9852          2.9818             0.114          0.604   0.2823   8.5
-slow    2     5       3.0178          3.0188          3.0582             1.29           0.594   0.2704   8.9
-fast    11    9       2.9859          2.9867          2.9705             0.547          0.625   0.2970   8.1
+tt      6     7       2.9836          2.9844          2.9837             0.023          0.607   0.2824   4.0
+slow    2     5       3.0144          3.0153          3.0578             1.391          0.596   0.2707   5.4
+fast    11    9       2.9846          2.9855          2.9707             0.498          0.628   0.2969   5.0
 ======  ====  ======  ==============  ==============  =================  =============  ======  =======  ========
 
-The rows model_agreement and model_sensitivity are met at the three corners. The slice is fitted at
-gain code 8. The slow corner trims furthest from it, to code 2, and shows the largest error, with the
-model 1.3 % below the transistors.
+The row model_agreement is met at the three corners and model_sensitivity at tt. The slice is fitted at
+gain code 8. The slow corner trims furthest from it, to code 2 where the transistor trim chooses code 3,
+and shows the largest error, with the model 1.4 % below the transistors, which leaves 0.6 % of the 2 %
+row.
 
 Two earlier versions of the slice were run. With rows 0 and 31 drawn and the measured read after a
 single read of the previous row, sens_err_pct was 0.022 % at tt, but the model's reference reads

@@ -143,7 +143,7 @@ def corner_table(specs, values, judged):
     lines = [START, "", ".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
     return lines + ["", END]
 
 

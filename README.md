@@ -6,7 +6,9 @@ pushes through the solution capacitance of each electrode. A column source follo
 pixel onto a reference and a signal sample-and-hold, and a unity-gain buffer reads both into 2 pF. The
 reading is the signal sample minus the reference sample. It reads 10 to 150 fF at a trimmed 3.0 mV/fF, and
 a production trim sets the gain and the start level from the two on-chip reference capacitors, scaled to
-absolute by a scribe-line monitor.
+absolute by a scribe-line monitor. A synthesisable sequencer makes the read phases and the row select
+from a 200 MHz clock, and a real-number SystemVerilog model of the channel, fitted to block runs at each
+corner, runs what is too long for transistors.
 
 ```
  exc --+-- electrode model (bench, one per sensing pixel) --+
@@ -18,10 +20,12 @@ absolute by a scribe-line monitor.
                              +----------- col --------------+--> follower --> sample_hold ref --+
                                                                  (lvt, 20 uA)  sample_hold sig --+--> buffer --> out (2 pF)
         code_driver (gain and offset codes, inj)        bias <-- ibias (20 uA), vref
+        sequencer (rtl/seq.sv; clk, reset, start) --> rst, smp_ref, inj, smp_sig, pre, rd_ref, rd_sig, sel[31:0]
 ```
 
-The design, its levels, sequence and budgets are described in doc/architecture.rst, and the review of the
-plan in doc/design_review.rst. Short notes on design failures met on the way are in doc/notes/.
+The channel is described as a reference manual in doc/datasheet.rst, the design, its levels, sequence and
+budgets in doc/architecture.rst, the model in doc/model.rst, and the review of the plan in
+doc/design_review.rst. Short notes on design failures met on the way are in doc/notes/.
 
 ## Results
 
@@ -36,29 +40,30 @@ sampled kT/C of both holds and of the buffer input's precharge.
 
 | row | figure | limit | measured | unit | where | netlist | signoff verdict |
 |---|---|---|---|---|---|---|---|
-| function_typical | channel.raw_sens_mv_per_ff | at least 2.25, at most 3.75 | 2.78 | mV/fF | tt | extracted core | met |
-| function | channel.raw_sens_mv_per_ff | at least 2.25, at most 3.75 | 2.341 to 3.272 | mV/fF | fast, slow, tt | extracted core | met |
-| sensitivity | trim.sens_mv_per_ff | at least 2.91, at most 3.09 | 2.944 to 2.991 | mV/fF | fast, slow, tt | extracted core | met |
-| sensitivity_mismatch | mismatch.sens_mv_per_ff | at least 2.91, at most 3.09 | 2.979 to 3.004 | mV/fF | tt, 5 mismatch samples | extracted core | met |
-| settling | channel.settle_ns | at most 30 | 16.46 to 26.59 | ns | fast, slow, tt | extracted core | met |
-| settling_stretch | channel.settle_ns | at most 15 | 16.46 to 26.59 | ns | fast, slow, tt | extracted core | stretch goal, missed |
+| function_typical | channel.raw_sens_mv_per_ff | at least 2.25, at most 3.75 | 2.79 | mV/fF | tt | extracted core | met |
+| function | channel.raw_sens_mv_per_ff | at least 2.25, at most 3.75 | 2.366 to 3.272 | mV/fF | fast, slow, tt | extracted core | met |
+| sensitivity | trim.sens_mv_per_ff | at least 2.91, at most 3.09 | 2.944 to 2.99 | mV/fF | fast, slow, tt | extracted core | met |
+| sensitivity_mismatch | mismatch.sens_mv_per_ff | at least 2.91, at most 3.09 | 2.977 to 3.002 | mV/fF | tt, 5 mismatch samples | extracted core | met |
+| settling | channel.settle_ns | at most 30 | 16.57 to 26 | ns | fast, slow, tt | extracted core | met |
+| settling_stretch | channel.settle_ns | at most 15 | 16.57 to 26 | ns | fast, slow, tt | extracted core | stretch goal, missed |
 | buffer_settling | buffer.settle_ns | at most 40 | 29.85 to 35.51 | ns | fast, slow, tt | schematic | met |
 | buffer_phase_margin | buffer.pm_deg | at least 55 | 60.88 to 70.34 | deg | fast, slow, tt | schematic | met |
-| linearity | trim.inl_pct_fs | at most 1 | 0.1154 to 0.3526 | % FS | fast, slow, tt | extracted core | met |
-| noise | noise.out_mv_rms | at most 0.6 | 0.5129 to 0.5635 | mV rms | tt temp=27, tt temp=85 | extracted core | met |
-| start_level | trim.start_v | at least 0.25, at most 0.35 | 0.2826 to 0.3078 | V | fast, slow, tt | extracted core | met |
-| start_level_mismatch | offset.start_v | at least 0.25, at most 0.35 | 0.2905 to 0.3091 | V | tt, 20 mismatch samples | extracted core | met |
-| supply_current | channel.idd_ua | at most 350 | 313.7 | uA | tt | extracted core | met |
+| linearity | trim.inl_pct_fs | at most 1 | 0.1291 to 0.3807 | % FS | fast, slow, tt | extracted core | met |
+| noise | noise.out_mv_rms | at most 0.6 | 0.5161 to 0.5659 | mV rms | tt temp=27, tt temp=85 | extracted core | met |
+| start_level | trim.start_v | at least 0.25, at most 0.35 | 0.2812 to 0.3065 | V | fast, slow, tt | extracted core | met |
+| start_level_mismatch | offset.start_v | at least 0.25, at most 0.35 | 0.2939 to 0.308 | V | tt, 20 mismatch samples | extracted core | met |
+| supply_current | channel.idd_ua | at most 350 | 315 | uA | tt | extracted core | met |
 | integrator_phase_margin | integrator.pm_deg | at least 55 | 75.96 to 82.13 | deg | fast, slow, tt | row 0 schematic, idle rows extracted | met |
 | integrator_startup | integrator.startup_ns | at most 1000 | 135.5 to 146.5 | ns | fast, slow, tt | row 0 schematic, idle rows extracted | met |
-| model_agreement | model.sens_err_pct | at most 2 | not measured | % |  |  | open (pending) |
-| logic_bench | seq.failures | at most 0 | not measured |  |  |  | open (pending) |
-| logic_reset | seq.reset_unknowns | at most 0 | not measured |  |  |  | open (pending) |
-| flow_routing | flow.route_violations | at most 0 | not measured |  |  |  | open (pending) |
-| flow_setup_slow | flow.setup_slack_slow_ns | at least 0 | not measured | ns |  |  | open (pending) |
-| flow_hold_slow | flow.hold_slack_slow_ns | at least 0 | not measured | ns |  |  | open (pending) |
-| flow_setup_fast | flow.setup_slack_fast_ns | at least 0 | not measured | ns |  |  | open (pending) |
-| flow_hold_fast | flow.hold_slack_fast_ns | at least 0 | not measured | ns |  |  | open (pending) |
+| model_agreement | model.sens_err_pct | at most 2 | 0.023 to 1.391 | % | fast, slow, tt | model fitted to block runs of the extracted core, against the extracted core | met |
+| logic_bench | seq.failures | at most 0 | 0 |  | tt | RTL in Icarus with the model | met |
+| logic_reset | seq.reset_unknowns | at most 0 | 0 |  | tt | RTL in Icarus with the model | met |
+| flow_routing | flow.route_violations | at most 0 | 0 |  | tt | routed sequencer, sky130hd cells | met |
+| flow_setup_slow | flow.setup_slack_slow_ns | at least 0 | 0.143 | ns | tt | routed sequencer, sky130hd cells | met |
+| flow_hold_slow | flow.hold_slack_slow_ns | at least 0 | 0.4266 | ns | tt | routed sequencer, sky130hd cells | met |
+| flow_setup_fast | flow.setup_slack_fast_ns | at least 0 | 1.262 | ns | tt | routed sequencer, sky130hd cells | met |
+| flow_hold_fast | flow.hold_slack_fast_ns | at least 0 | 0.2111 | ns | tt | routed sequencer, sky130hd cells | met |
+| model_sensitivity | model.sens_mv_per_ff | at least 2.91, at most 3.09 | 2.984 | mV/fF | tt | model fitted to block runs of the extracted core, against the extracted core | met |
 
 <!-- end of results -->
 
