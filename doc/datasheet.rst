@@ -256,64 +256,64 @@ holds and of the buffer input's precharge.
    * - logic_bench
      - at most 0
      -
-     - 0
      -
      -
      -
+     - 0 (no corner)
      - RTL in Icarus with the model
      - met
    * - logic_reset
      - at most 0
      -
-     - 0
      -
      -
      -
+     - 0 (no corner)
      - RTL in Icarus with the model
      - met
    * - flow_routing
      - at most 0
      -
-     - 0
      -
      -
      -
+     - 0 (no corner)
      - routed sequencer, sky130hd cells
      - met
    * - flow_setup_slow
      - at least 0
      - ns
-     - 0.143
      -
      -
      -
+     - 0.143 (no corner)
      - routed sequencer, sky130hd cells
      - met
    * - flow_hold_slow
      - at least 0
      - ns
-     - 0.4266
      -
      -
      -
+     - 0.4266 (no corner)
      - routed sequencer, sky130hd cells
      - met
    * - flow_setup_fast
      - at least 0
      - ns
-     - 1.262
      -
      -
      -
+     - 1.262 (no corner)
      - routed sequencer, sky130hd cells
      - met
    * - flow_hold_fast
      - at least 0
      - ns
-     - 0.2111
      -
      -
      -
+     - 0.2111 (no corner)
      - routed sequencer, sky130hd cells
      - met
    * - model_sensitivity

@@ -18,6 +18,9 @@ REPORT = RUN / "report.json"
 START = "<!-- results: written by scripts/results_table.py -->"
 END = "<!-- end of results -->"
 RST_START = ".. results: written by scripts/results_table.py"
+
+# benches that run once at no corner; signoff files their figures under tt
+NO_CORNERS = ("seq", "flow")
 RST_END = ".. end of results"
 
 
@@ -125,7 +128,13 @@ def corner_table(specs, values, judged):
     rows = []
     for name, spec in specs.items():
         found = values.get(name, [])
+        bench = spec["figure"].split(".")[0]
         cells = []
+        if bench in NO_CORNERS and found:
+            number = float(found[0]["value"])
+            rows.append((name, bound(spec), spec.get("unit", ""), "", "", "", f"{number:.4g} (no corner)",
+                         NETLISTS.get(bench, ""), judged.get(name, "not judged")))
+            continue
         for corner in corners:
             numbers = [float(row["value"]) for row in found if row["where"] == corner]
             cells.append(f"{numbers[0]:.4g}" if len(numbers) == 1 else "")
