@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES) pixel_core))
 
 SETUP := build/.python
 
-.PHONY: all netlists layout sim trim test logic review crossings mismatch flow flow_plot model-tables model-params model-scan results clean
+.PHONY: all netlists layout sim trim test logic review crossings mismatch flow flow_plot model-tables model-params model-scan results datasheet-plots clean
 all: netlists
 
 $(SETUP): requirements.txt
@@ -94,9 +94,13 @@ model-params: $(SETUP) netlists
 # a 32-row column scan of the model at each corner's trimmed codes, written to doc/model_scan.rst
 model-scan: $(SETUP) netlists
 	$(PYTHON) scripts/model_runs.py scan
-# README results table from the last signoff run
+# README and datasheet results tables from the last signoff run
 results:
 	$(PYTHON) scripts/results_table.py
+
+# datasheet curves from the last signoff run, make crossings and make mismatch
+datasheet-plots: $(SETUP)
+	$(PYTHON) scripts/datasheet_plots.py
 
 clean:
 	rm -rf build

@@ -75,7 +75,7 @@ doc/pixel_core_layout.png.
 ## Getting started
 
 The project needs ngspice (with XSPICE and its Icarus shim ivlng), Icarus Verilog (iverilog, vvp and
-libvvp), xschem, Magic, netgen, KLayout, GNU make, Python 3.11 with numpy and pytest, the SKY130 PDK from
+libvvp), xschem, Magic, netgen, KLayout, GNU make, Python 3.11 with numpy, pytest and matplotlib, the SKY130 PDK from
 open_pdks (sky130A under `$PDK_ROOT`), OpenROAD-flow-scripts with OpenROAD and Yosys (its flow folder under
 `$FLOW_HOME`) for the sequencer, and the sign-off command `signoff`, which judges every row of the
 specification. Only a last line of SIGNOFF PASS from `signoff` is a sign-off; SIGNOFF OPEN means that
