@@ -363,7 +363,8 @@ and at the model's codes it agrees with the transistors on the end-point sensiti
 Curves
 ------
 
-The curves are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) from the run folders that they name.
+The curves are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) from the run folders
+that they name.
 
 .. image:: datasheet_reading.png
 
