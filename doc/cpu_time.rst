@@ -22,13 +22,15 @@ model bench: block runs, the model's trim and      about 4.7 min a corner     ow
 sweep, two tester reads                                                       corner
 flow bench, the sequencer through OpenROAD         2 min                      none
 planted faults of errcap.toml                      231 s                      none
-whole CI run (``.ci/run``), 8 cores                29.1 min (180 min of user  30 min on 8 cores, 120 min
-                                                   CPU)                       on 2 cores
+whole CI run (``.ci/run``), 8 cores                29.1 and 36.8 min (180     30 min on 8 cores, 120 min
+                                                   and 233 min of user CPU)   on 2 cores
 =================================================  =========================  ==========================
 
-The CI run is within its 30 minutes by less than a minute, so a new bench must be paid for by a shorter
-one. The offset bench is the largest single item: each of its twenty samples trims the offset with
-three or four reads.
+Two CI runs of the same tree on clean clones, one after the other on the same machine, took 29.1 and
+36.8 minutes and printed the same figures; the user CPU time itself rose from 180 to 233 minutes, so the
+machine ran slower in the second. The 30-minute budget is therefore not held with margin, and the
+benches must be shortened. The offset bench is the largest single item: each of its twenty samples
+trims the offset with three or four reads.
 
 The extracted core roughly doubled the time of a read against the schematic core, because every pixel
 brings about 560 coupling capacitors and 69 transistors (the extraction splits multi-finger devices);

@@ -297,9 +297,12 @@ breaks.
        CI budget does not hold (doc/cpu_time.rst).
      - model bench (signoff run).
    * - D13
-     - The whole CI run took 29.1 minutes on 8 cores, within the 30-minute budget by less than a minute.
-     - moderate
-     - No change yet. The offset bench (58 minutes of the 180 CPU minutes) is the first place to shorten.
+     - Two CI runs of the same tree took 29.1 and 36.8 minutes on 8 cores (180 and 233 minutes of user
+       CPU), so the 30-minute budget is not held.
+     - serious
+     - Not fixed yet. The offset bench (58 of the 180 CPU minutes) is the first place to shorten, for
+       example by taking the offset code from one read at code 0 and the step that the gain trim
+       measures, then verifying it.
      - doc/cpu_time.rst.
    * - R9
      - With ff transistors and the capacitors high the target falls mid-step between codes 1 and 2, a
