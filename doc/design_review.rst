@@ -301,8 +301,8 @@ breaks.
        CPU), so the 30-minute budget is not held.
      - serious
      - Not fixed yet. The offset bench (58 of the 180 CPU minutes) is the first place to shorten, for
-       example by taking the offset code from one read at code 0 and the step that the gain trim
-       measures, then verifying it.
+       example by estimating the offset code from the read at code 0 and the design's step at the gain
+       code, then verifying it, which saves one of its three or four reads a sample.
      - doc/cpu_time.rst.
    * - R9
      - With ff transistors and the capacitors high the target falls mid-step between codes 1 and 2, a
