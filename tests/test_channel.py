@@ -4,10 +4,10 @@ HEADER = ".temp 27\n.param vdd=1.8\n"
 
 
 def test_deck_takes_the_run_csol_ahead_of_the_control_section():
-    text = deck(HEADER, "/tmp/cells.spice", "10f")
+    text = deck(HEADER, "cells.spice", "10f")
     lines = text.splitlines()
     assert lines[0].startswith("errcap channel")
-    assert lines[1:4] == [".temp 27", ".param vdd=1.8", ".include /tmp/cells.spice"]
+    assert lines[1:4] == [".temp 27", ".param vdd=1.8", ".include cells.spice"]
     assert "$ROOT" not in text
     assert f'sim_args=["{ROOT}/build/seq_cosim"]' in text
     assert text.index(".param csol=10f") < text.index("\n.control")
