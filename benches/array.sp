@@ -1,5 +1,5 @@
 * the channel with its electrodes and static pins, set by parameters
-.param csol=150f selected_row=0 gain_code=8 offset_code=7
+.param gain_code=8 offset_code=7
 .func bit(code, position) {floor(code / pow(2, position)) - 2 * floor(code / pow(2, position + 1))}
 
 xchannel el0 el1 el2 el3 el4 el5 el6 el7 el8 el9 el10 el11 el12 el13 el14 el15 el16 el17 el18 el19 el20 el21 el22 el23 el24 el25 el26 el27 el28 el29
@@ -8,38 +8,40 @@ xchannel el0 el1 el2 el3 el4 el5 el6 el7 el8 el9 el10 el11 el12 el13 el14 el15 e
 + vdd_column vdd_read vdd_buffer vdd_bias 0 channel
 cload out 0 2p
 
-* the selected sensing row sees csol, every other electrode 80 fF
-xel0 exc el0 electrode csol={selected_row == 0 ? csol : 80f}
-xel1 exc el1 electrode csol={selected_row == 1 ? csol : 80f}
-xel2 exc el2 electrode csol={selected_row == 2 ? csol : 80f}
-xel3 exc el3 electrode csol={selected_row == 3 ? csol : 80f}
-xel4 exc el4 electrode csol={selected_row == 4 ? csol : 80f}
-xel5 exc el5 electrode csol={selected_row == 5 ? csol : 80f}
-xel6 exc el6 electrode csol={selected_row == 6 ? csol : 80f}
-xel7 exc el7 electrode csol={selected_row == 7 ? csol : 80f}
-xel8 exc el8 electrode csol={selected_row == 8 ? csol : 80f}
-xel9 exc el9 electrode csol={selected_row == 9 ? csol : 80f}
-xel10 exc el10 electrode csol={selected_row == 10 ? csol : 80f}
-xel11 exc el11 electrode csol={selected_row == 11 ? csol : 80f}
-xel12 exc el12 electrode csol={selected_row == 12 ? csol : 80f}
-xel13 exc el13 electrode csol={selected_row == 13 ? csol : 80f}
-xel14 exc el14 electrode csol={selected_row == 14 ? csol : 80f}
-xel15 exc el15 electrode csol={selected_row == 15 ? csol : 80f}
-xel16 exc el16 electrode csol={selected_row == 16 ? csol : 80f}
-xel17 exc el17 electrode csol={selected_row == 17 ? csol : 80f}
-xel18 exc el18 electrode csol={selected_row == 18 ? csol : 80f}
-xel19 exc el19 electrode csol={selected_row == 19 ? csol : 80f}
-xel20 exc el20 electrode csol={selected_row == 20 ? csol : 80f}
-xel21 exc el21 electrode csol={selected_row == 21 ? csol : 80f}
-xel22 exc el22 electrode csol={selected_row == 22 ? csol : 80f}
-xel23 exc el23 electrode csol={selected_row == 23 ? csol : 80f}
-xel24 exc el24 electrode csol={selected_row == 24 ? csol : 80f}
-xel25 exc el25 electrode csol={selected_row == 25 ? csol : 80f}
-xel26 exc el26 electrode csol={selected_row == 26 ? csol : 80f}
-xel27 exc el27 electrode csol={selected_row == 27 ? csol : 80f}
-xel28 exc el28 electrode csol={selected_row == 28 ? csol : 80f}
-xel29 exc el29 electrode csol={selected_row == 29 ? csol : 80f}
-
+* each electrode's Csol is a parameter of its own; a bench sets those of the rows it reads
+.param csol_row0=80f csol_row1=80f csol_row2=80f csol_row3=80f csol_row4=80f csol_row5=80f csol_row6=80f csol_row7=80f csol_row8=80f csol_row9=80f
+.param csol_row10=80f csol_row11=80f csol_row12=80f csol_row13=80f csol_row14=80f csol_row15=80f csol_row16=80f csol_row17=80f csol_row18=80f csol_row19=80f
+.param csol_row20=80f csol_row21=80f csol_row22=80f csol_row23=80f csol_row24=80f csol_row25=80f csol_row26=80f csol_row27=80f csol_row28=80f csol_row29=80f
+xel0 exc el0 electrode csol={csol_row0}
+xel1 exc el1 electrode csol={csol_row1}
+xel2 exc el2 electrode csol={csol_row2}
+xel3 exc el3 electrode csol={csol_row3}
+xel4 exc el4 electrode csol={csol_row4}
+xel5 exc el5 electrode csol={csol_row5}
+xel6 exc el6 electrode csol={csol_row6}
+xel7 exc el7 electrode csol={csol_row7}
+xel8 exc el8 electrode csol={csol_row8}
+xel9 exc el9 electrode csol={csol_row9}
+xel10 exc el10 electrode csol={csol_row10}
+xel11 exc el11 electrode csol={csol_row11}
+xel12 exc el12 electrode csol={csol_row12}
+xel13 exc el13 electrode csol={csol_row13}
+xel14 exc el14 electrode csol={csol_row14}
+xel15 exc el15 electrode csol={csol_row15}
+xel16 exc el16 electrode csol={csol_row16}
+xel17 exc el17 electrode csol={csol_row17}
+xel18 exc el18 electrode csol={csol_row18}
+xel19 exc el19 electrode csol={csol_row19}
+xel20 exc el20 electrode csol={csol_row20}
+xel21 exc el21 electrode csol={csol_row21}
+xel22 exc el22 electrode csol={csol_row22}
+xel23 exc el23 electrode csol={csol_row23}
+xel24 exc el24 electrode csol={csol_row24}
+xel25 exc el25 electrode csol={csol_row25}
+xel26 exc el26 electrode csol={csol_row26}
+xel27 exc el27 electrode csol={csol_row27}
+xel28 exc el28 electrode csol={csol_row28}
+xel29 exc el29 electrode csol={csol_row29}
 * codes, static, pins through 1 kohm
 vg0 g0_pin 0 {vdd * bit(gain_code, 0)}
 rg0 g0_pin g0 1k

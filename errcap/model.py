@@ -181,12 +181,12 @@ def parse_capacitances(output):
 
 def slice_deck(idle_column):
     lines = [".option klu", f".param idle_column={idle_column:.6g}",
-             f".param row_change={READ_START:.6g} next_row=-1 preroll=0", ".control",
+             f".param row_change={READ_START:.6g} scan_reads=1 preroll=0", ".control",
              "save " + " ".join(WAVES)]
     for name, read in SLICE_READS.items():
-        lines += [f"alterparam selected_row = {read['row']}", f"alterparam previous_row = {read['previous']}",
+        lines += [f"alterparam first_row = {read['row']}", f"alterparam previous_row = {read['previous']}",
                   f"alterparam gain_code = {FIT_GAIN}", f"alterparam offset_code = {read['offset']}",
-                  f"alterparam csol = {read['csol']:.6g}",
+                  f"alterparam csol_row0 = {read['csol']:.6g}",
                   f"alterparam excitation = {EXCITATION if read['excitation'] else 0}", "reset",
                   f"tran 0.5n {READ_START + tester.timing.READ_SIGNAL_END:.6g} uic",
                   "set wr_singlescale", "set wr_vecnames",

@@ -155,8 +155,8 @@ class Bench:
         return [self.reads[key] for key in keys]
 
     def simulate(self, name, conditions, rows, gain, offset, csol, excitation, probes):
-        if not 1 <= len(rows) <= 2 or any((b - a) % ROWS != 1 for a, b in zip(rows, rows[1:])):
-            raise SimulationError(f"rows {rows} are not one row or two in scan order")
+        if not rows or any((b - a) % ROWS != 1 for a, b in zip(rows, rows[1:])):
+            raise SimulationError(f"rows {rows} are not consecutive in scan order")
 
         # the reads follow power-up and the previous row's selection, in which the bias settles
         saved = ["v(out)", "v(xchannel.xhsig.hold)"]
@@ -174,11 +174,12 @@ class Bench:
                 lines += [f"let {probe}{index}_wave = {expression}",
                           f"meas tran {probe}{index} find {probe}{index}_wave at={before_edge:.6g}"]
                 names.append(f"{probe}{index}")
-        next_row = rows[1] if len(rows) > 1 else -1
+        electrodes = " ".join(f"csol_row{row}={csol:.6g}" for row in rows if row < REFERENCE_ROWS[0][0])
         body = "\n".join([
             ".option klu",
-            f".param selected_row={rows[0]} previous_row={(rows[0] - 1) % ROWS} next_row={next_row}",
-            f".param row_change={PREROLL:.6g} gain_code={gain} offset_code={offset} csol={csol:.6g}",
+            f".param first_row={rows[0]} previous_row={(rows[0] - 1) % ROWS} scan_reads={len(rows)}",
+            f".param row_change={PREROLL:.6g} gain_code={gain} offset_code={offset}",
+            *([f".param {electrodes}"] if electrodes else []),
             f".param excitation={0.2 if excitation else 0} preroll={PREROLL:.6g}",
             ".control",
             "save " + " ".join(dict.fromkeys(saved)),
