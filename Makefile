@@ -12,6 +12,7 @@ CELLS := pixel_core row_driver code_driver follower sample_hold buffer bias refc
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES) pixel_core))
 
 SETUP := build/.python
+LAYOUT := build/layout/pixel_core.gds
 
 .PHONY: all netlists layout sim trim test logic review crossings mismatch flow flow_plot model-tables model-params model-scan results datasheet-plots clean
 all: netlists
@@ -41,17 +42,21 @@ build/xschem/pixel_core.spice: spice/pixel_core.sp build/xschem/integrator.spice
 	$(PYTHON) scripts/flatten_cell.py $^ > $@.tmp
 	mv $@.tmp $@
 
-# the drawn pixel core, from its Magic script
-layout:
+# the drawn pixel core, from its Magic script; every bench simulates it extracted
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/pixel_core.tcl
 	@mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  layout/pixel_core.tcl > build/layout/magic.log 2>&1
 	@grep 'drc errors' build/layout/magic.log
+	@test -f $@
 
-sim: $(SETUP) netlists
+sim: $(SETUP) netlists $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-trim: $(SETUP) netlists
+trim: $(SETUP) netlists $(LAYOUT)
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 test: $(SETUP) netlists
@@ -62,15 +67,15 @@ logic:
 	SIGNOFF_DIR=build/logic $(PYTHON) -m errcap.logic
 
 # design-review runs at the three corners, written to doc/review_results.rst
-review: $(SETUP) netlists
+review: $(SETUP) netlists $(LAYOUT)
 	$(PYTHON) scripts/review.py review
 
 # the mismatch bench over twelve samples of another draw, written to doc/mismatch.rst
-mismatch: $(SETUP) netlists
+mismatch: $(SETUP) netlists $(LAYOUT)
 	$(PYTHON) scripts/mismatch.py 12 2
 
 # each block's shortest bench and the trim at the crossings of the ranges, written to doc/crossings.rst
-crossings: $(SETUP) netlists
+crossings: $(SETUP) netlists $(LAYOUT)
 	$(PYTHON) scripts/review.py crossings
 
 # the sequencer through the stock OpenROAD flow into build/flow, timed at the slow and fast corners
@@ -84,15 +89,15 @@ flow_plot:
 
 # the real-number model's 16 by 16 code tables at the three corners, written to doc/model_tables.rst; the
 # model bench is run into build/model/CORNER unless a run is already there
-model-tables: $(SETUP) netlists
+model-tables: $(SETUP) netlists $(LAYOUT)
 	$(PYTHON) scripts/model_runs.py tables
 
 # the typical corner's fitted parameters for the logic bench, written to model/params_tt.txt
-model-params: $(SETUP) netlists
+model-params: $(SETUP) netlists $(LAYOUT)
 	$(PYTHON) scripts/model_runs.py params
 
 # a 32-row column scan of the model at each corner's trimmed codes, written to doc/model_scan.rst
-model-scan: $(SETUP) netlists
+model-scan: $(SETUP) netlists $(LAYOUT)
 	$(PYTHON) scripts/model_runs.py scan
 # README and datasheet results tables from the last signoff run
 results:

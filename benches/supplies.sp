@@ -15,7 +15,10 @@ vprecharge vpre_source 0 0.6
 rpre vpre_source vpre 50
 
 * excitation: 10 MHz, 200 mV, 1 ns edges through 50 ohm, falling at 80 ns of each read; a bench whose
-* reads start later than 0 sets first_read after this file
-.param excitation=0.2 first_read=0
-vexc exc_source 0 dc 0 ac 1 pulse(0 {excitation} {first_read + 30n} 1n 1n 49n 100n)
+* reads start later than 0 sets first_read after this file. A start-level read skips the falling edge
+* at excitation_held: the second source rises as the first falls, so the plate stays high for that half
+* period and the read keeps the level of its hold before the edge.
+.param excitation=0.2 first_read=0 excitation_held=-1
+vexc exc_source exc_held dc 0 ac 1 pulse(0 {excitation} {first_read + 30n} 1n 1n 49n 100n)
+vexc_held exc_held 0 pulse(0 {excitation_held < 0 ? 0 : excitation} {max(excitation_held, 0)} 1n 1n 49n 1)
 rexc exc_source exc 50

@@ -66,6 +66,9 @@ REFERENCE_READ = 124.5e-9
 SIGNAL_READ = 169.5e-9
 WAVES = ["v(xchannel.col)", "v(xchannel.fol)", "v(xchannel.xhref.hold)", "v(xchannel.xhsig.hold)", "v(out)"]
 
+# excitation of the model's monitor entry, which reads nothing
+STOPPED = "stopped"
+
 # the settling time constant is fitted where the residue lies between these shares of the step
 SETTLE_FIT = (0.02, 0.5)
 INVERSE_GAIN_RANGE = (1e-4, 0.5)
@@ -188,7 +191,7 @@ def slice_deck(idle_column):
                   f"alterparam gain_code = {FIT_GAIN}", f"alterparam offset_code = {read['offset']}",
                   f"alterparam csol_row0 = {read['csol']:.6g}",
                   f"alterparam excitation = {EXCITATION if read['excitation'] else 0}", "reset",
-                  f"tran 0.5n {READ_START + tester.timing.READ_SIGNAL_END:.6g} uic",
+                  f"tran 0.5n {READ_START + tester.timing.READ_SIGNAL_END:.6g} 0 {tester.TIME_STEP:.6g} uic",
                   "set wr_singlescale", "set wr_vecnames",
                   f"wrdata slice_{name}.txt " + " ".join(WAVES), "destroy all"]
     return "\n".join(lines + [".endc"])
@@ -450,10 +453,17 @@ class ModelBench:
         return self.parameter_files[conditions]
 
     def batch(self, name, conditions, entries):
-        """Runs (first row, rows, gain, offset, csol, excitation) entries; returns the monitor and the reads."""
+        """Runs (first row, Csol of each row read, gain, offset, excitation) entries; returns the monitor
+        and the reads."""
+        excitations = {STOPPED: 0, tester.RUNNING: 1, tester.HELD: 2}
+        lines = []
+        for row, csols, gain, offset, excitation in entries:
+            if excitation not in excitations:
+                raise SimulationError(f"{name}: excitation {excitation!r} is unknown to the model")
+            lines.append(f"{row} {len(csols)} {gain} {offset} {excitations[excitation]} "
+                         + " ".join(f"{csol:.6e}" for csol in csols) + "\n")
         listing = self.folder / f"{name}.reads"
-        listing.write_text("".join(f"{row} {rows} {gain} {offset} {csol:.6e} {int(bool(excitation))}\n"
-                                   for row, rows, gain, offset, csol, excitation in entries))
+        listing.write_text("".join(lines))
         self.runs += 1
         command = ["vvp", "-n", str(self.program), f"+params={self.parameters(conditions)}",
                    f"+reads={listing}", f"+seed={self.seed + self.runs}"]
@@ -464,7 +474,7 @@ class ModelBench:
         monitor = re.findall(r"^monitor\s+(\S+)$", result.stdout, re.M)
         if len(monitor) != 1:
             raise SimulationError(f"{name}: monitor printed {len(monitor)} times")
-        reads = [[None] * rows for _, rows, *_ in entries]
+        reads = [[None] * len(csols) for _, csols, *_ in entries]
         pattern = (r"^read (\d+) (\d+) reference (\S+) signal (\S+) start (\S+) reference_hold (\S+)$")
         for entry, index, reference, signal, start, held in re.findall(pattern, result.stdout, re.M):
             values = [float(value) for value in (reference, signal, start, held)]
@@ -477,24 +487,32 @@ class ModelBench:
         return float(monitor[0]), reads
 
     def monitor(self, conditions):
-        capacitance, _ = self.batch("monitor", conditions, [(30, 1, tester.NOMINAL_GAIN, tester.NOMINAL_OFFSET,
-                                                             80e-15, False)])
+        capacitance, _ = self.batch("monitor", conditions, [(30, (80e-15,), tester.NOMINAL_GAIN,
+                                                             tester.NOMINAL_OFFSET, STOPPED)])
         return capacitance
 
-    def read(self, name, conditions, row, gain, offset, csol=80e-15, excitation=True, probes=()):
-        return self.scan(name, conditions, (row,), gain, offset, csol, excitation, probes)[0]
+    def read(self, name, conditions, row, gain, offset, csol=80e-15, excitation=tester.RUNNING, probes=()):
+        return self.scan(name, conditions, (row,), gain, offset, (csol,), excitation, probes)[0]
 
-    def scan(self, name, conditions, rows, gain, offset, csol=80e-15, excitation=True, probes=()):
-        if not 1 <= len(rows) <= 2 or any((b - a) % ROWS != 1 for a, b in zip(rows, rows[1:])):
-            raise SimulationError(f"rows {rows} are not one row or two in scan order")
+    def scan(self, name, conditions, rows, gain, offset, csols=None, excitation=tester.RUNNING, probes=()):
+        csols = tuple(csols) if csols is not None else (80e-15,) * len(rows)
+        if not rows or len(csols) != len(rows) or any((b - a) % ROWS != 1 for a, b in zip(rows, rows[1:])):
+            raise SimulationError(f"rows {rows} with Csol {csols} are not consecutive rows in scan order")
         for probe, expression in probes:
             if probe != "reference" or "xhref.hold" not in expression:
                 raise SimulationError(f"the model has no probe {probe} ({expression})")
-        key = (conditions, tuple(rows), gain, offset, csol, excitation)
+        key = (conditions, tuple(rows), gain, offset, csols, excitation)
         if key not in self.reads:
-            _, reads = self.batch(name, conditions, [(rows[0], len(rows), gain, offset, csol, excitation)])
+            _, reads = self.batch(name, conditions, [(rows[0], csols, gain, offset, excitation)])
             self.reads[key] = reads[0]
         return self.reads[key]
+
+
+def end_point_scan(bench, conditions, gain, offset):
+    """The lowest and highest Csol on two consecutive sensing rows, one scan; at a corner every
+    sensing pixel is the same."""
+    rows = (tester.SENSING_ROW, tester.SENSING_ROW + 1)
+    return bench.scan("end_points", conditions, rows, gain, offset, (tester.CSOL_POINTS[0], tester.CSOL_POINTS[-1]))
 
 
 def end_point_slope(read_low, read_high):
@@ -540,19 +558,14 @@ def main():
 
     # the tester's own trim and sweep, on the model
     model = ModelBench(folder / "model", files)
-    gain, offset = tester.trim(model)
+    gain, offset, _ = tester.trim(model)
     slope, inl, start, _ = tester.sweep(model, corner, gain, offset)
-    reference = ("reference", "v(xchannel.xhref.hold)")
-    low, high = (model.read(f"csol{csol * 1e15:.0f}", corner, tester.SENSING_ROW, gain, offset, csol=csol,
-                            probes=[reference]) for csol in (tester.CSOL_POINTS[0], tester.CSOL_POINTS[-1]))
-    model_slope = end_point_slope(low, high)
+    model_slope = end_point_slope(*end_point_scan(model, corner, gain, offset))
 
-    # transistors at the model's codes, the same two reads
+    # transistors at the model's codes, the same scan
     (folder / "transistors").mkdir(exist_ok=True)
     transistors = tester.Bench(folder / "transistors", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    low, high = (transistors.read(f"csol{csol * 1e15:.0f}", corner, tester.SENSING_ROW, gain, offset, csol=csol)
-                 for csol in (tester.CSOL_POINTS[0], tester.CSOL_POINTS[-1]))
-    transistor_slope = end_point_slope(low, high)
+    transistor_slope = end_point_slope(*end_point_scan(transistors, corner, gain, offset))
     error = abs(model_slope - transistor_slope) / abs(transistor_slope) * 100
 
     print(f"sens_mv_per_ff = {slope * 1e-12:.4f}")

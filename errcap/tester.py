@@ -17,12 +17,6 @@ SOURCES = ["benches/electrode.sp", "benches/supplies.sp", "benches/phases.sp", "
 EXCITATION = 0.2
 VAUX = 0.6
 
-# a start-level read (excitation stopped) comes out at the output within about 10 mV of the level that
-# the hold reaches before the excitation edge in a normal read, the read pedestal and the charge shared
-# with the precharged buffer input against the residue of the rising edge in reset (trim bench at the
-# three corners, extracted core); the shift is calibrated here and is zero at present
-READ_SHIFT = 0.0
-
 # production targets; the neighbouring gain code is read when the verify error exceeds this share
 # of the predicted step
 NEIGHBOUR_SHARE = 0.4
@@ -37,22 +31,32 @@ REFERENCE_ROWS = ((30, 7), (31, 35))  # row, unit cells
 MONITOR_UNITS = 35
 NOMINAL_GAIN = 8
 NOMINAL_OFFSET = 7
-OFFSET_LSB_UNITS = 0.5
 
-# the step is measured between code 0 and this code; the full code would take
-# the start level below the follower's range at the slow corner
-OFFSET_PROBE = 6
-
-# Cf0 and the gain units are not built from U, so their size in unit cells moves a little
-# over the capacitor corners; the verify read catches a code that this puts one off
+# Cf0, the gain LSB and the offset LSB in monitor unit cells, from the pixel bench at tt (extracted core);
+# the gain units and Cf0 are not built from U, so these move a little over the capacitor corners, and the
+# verify reads catch a code that this puts one off
 CF0_UNITS = 12.96
 LSB_UNITS = 0.629
+OFFSET_LSB_UNITS = 0.5
+
+# gain of the follower, holds and buffer, for the offset step at a gain code where no reference slope
+# has been read
+PATH_GAIN = 0.92
+
+# excitation of the last read of a scan: running at 10 MHz, or held high through the read, so that the
+# signal hold keeps the start level that a running read has just before its falling edge, rising-edge
+# residue included, and the output reads it
+RUNNING, HELD = "running", "held"
 
 # time before the first measured read, a whole number of excitation periods with the previous row
 # in scan order selected; the bias filters of the buffer need about 200 ns from power-up to settle
 # within 1 mV. A full read of the previous row in that time would double the CPU time of a run, and
 # moved the trimmed reference slope by 0.27% at tt once both precharges last 5 ns, so it is not made.
 PREROLL = 200e-9
+
+# largest time step; the default of the 0.5 ns print step costs a third more time points and moves a
+# reading by 0.1 mV at most
+TIME_STEP = 1e-9
 
 # the trim runs at nominal supply and temperature, once for each process
 TRIM_SUPPLY = 1.8
@@ -143,20 +147,28 @@ class Bench:
         output = self.run("monitor", conditions, body, sources=[])
         return self.measures(output, ["capacitance"])["capacitance"]
 
-    def read(self, name, conditions, row, gain, offset, csol=80e-15, excitation=True, probes=()):
-        return self.scan(name, conditions, (row,), gain, offset, csol, excitation, probes)[0]
+    def read(self, name, conditions, row, gain, offset, csol=80e-15, excitation=RUNNING, probes=()):
+        return self.scan(name, conditions, (row,), gain, offset, (csol,), excitation, probes)[0]
 
-    def scan(self, name, conditions, rows, gain, offset, csol=80e-15, excitation=True, probes=()):
-        """Reads of consecutive rows in scan order, in one run; a row is read once for each set of codes."""
-        keys = [(conditions, row, gain, offset, csol, excitation, tuple(probes)) for row in rows]
+    def scan(self, name, conditions, rows, gain, offset, csols=None, excitation=RUNNING, probes=()):
+        """Reads of consecutive rows in scan order, in one run, each sensing row on its own Csol (80 fF
+        unless given); the excitation setting applies to the last read. A read is made once for each set
+        of codes."""
+        csols = tuple(csols) if csols is not None else (80e-15,) * len(rows)
+        if len(csols) != len(rows):
+            raise SimulationError(f"{len(csols)} Csol values for {len(rows)} rows")
+        keys = [(conditions, row, gain, offset, csol, excitation if index == len(rows) - 1 else RUNNING,
+                 tuple(probes)) for index, (row, csol) in enumerate(zip(rows, csols))]
         if any(key not in self.reads for key in keys):
-            for key, read in zip(keys, self.simulate(name, conditions, rows, gain, offset, csol, excitation, probes)):
+            for key, read in zip(keys, self.simulate(name, conditions, rows, gain, offset, csols, excitation, probes)):
                 self.reads[key] = read
         return [self.reads[key] for key in keys]
 
-    def simulate(self, name, conditions, rows, gain, offset, csol, excitation, probes):
+    def simulate(self, name, conditions, rows, gain, offset, csols, excitation, probes):
         if not rows or any((b - a) % ROWS != 1 for a, b in zip(rows, rows[1:])):
             raise SimulationError(f"rows {rows} are not consecutive in scan order")
+        if excitation not in (RUNNING, HELD):
+            raise SimulationError(f"excitation {excitation!r} is neither {RUNNING} nor {HELD}")
 
         # the reads follow power-up and the previous row's selection, in which the bias settles
         saved = ["v(out)", "v(xchannel.xhsig.hold)"]
@@ -174,16 +186,18 @@ class Bench:
                 lines += [f"let {probe}{index}_wave = {expression}",
                           f"meas tran {probe}{index} find {probe}{index}_wave at={before_edge:.6g}"]
                 names.append(f"{probe}{index}")
-        electrodes = " ".join(f"csol_row{row}={csol:.6g}" for row in rows if row < REFERENCE_ROWS[0][0])
+        held = PREROLL + (len(rows) - 1) * timing.READ + timing.excitation_edge(0) if excitation == HELD else -1
+        electrodes = " ".join(f"csol_row{row}={csol:.6g}" for row, csol in zip(rows, csols)
+                              if row < REFERENCE_ROWS[0][0])
         body = "\n".join([
             ".option klu",
             f".param first_row={rows[0]} previous_row={(rows[0] - 1) % ROWS} scan_reads={len(rows)}",
             f".param row_change={PREROLL:.6g} gain_code={gain} offset_code={offset}",
             *([f".param {electrodes}"] if electrodes else []),
-            f".param excitation={0.2 if excitation else 0} preroll={PREROLL:.6g}",
+            f".param excitation={EXCITATION} excitation_held={held:.6g} preroll={PREROLL:.6g}",
             ".control",
             "save " + " ".join(dict.fromkeys(saved)),
-            f"tran 0.5n {at_signal + 1e-9:.6g} uic",
+            f"tran 0.5n {at_signal + 1e-9:.6g} 0 {TIME_STEP:.6g} uic",
             *lines,
             ".endc",
         ])
@@ -198,97 +212,114 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def reference_slope(bench, conditions, unit, gain, offset):
-    points = []
+def reference_slope(bench, conditions, unit, gain, offset, then=None):
+    """Slope of the two reference rows from one scan at the codes; `then` = (Csol, excitation) adds a
+    read of the sensing row, next in scan order, which is returned too."""
     rows = tuple(row for row, _ in REFERENCE_ROWS)
-    reads = bench.scan(f"references_g{gain}", conditions, rows, gain, offset)
+    csols = [80e-15] * len(rows)
+    excitation = RUNNING
+    if then is not None:
+        rows += (SENSING_ROW,)
+        csols.append(then[0])
+        excitation = then[1]
+    name = f"references_g{gain}_o{offset}" + ("" if then is None else f"_row{SENSING_ROW}")
+    reads = bench.scan(name, conditions, rows, gain, offset, csols, excitation)
+    points = []
     for (row, units), read in zip(REFERENCE_ROWS, reads):
         check_window(f"reference row {row} reading", read.reading, *REFERENCE_WINDOW)
         points.append((units * unit, read.reading))
         log(f"row {row} ({units} U): reading {read.reading * 1e3:.2f} mV")
     (c_low, r_low), (c_high, r_high) = sorted(points)
-    return points, (r_high - r_low) / (c_high - c_low)
+    return points, (r_high - r_low) / (c_high - c_low), (reads[-1] if then is not None else None)
 
 
-def start_level(bench, conditions, gain, offset):
-    read = bench.read(f"start_g{gain}_o{offset}", conditions, SENSING_ROW, gain, offset, excitation=False)
-    return check_window(f"start level at offset code {offset}", read.signal, *START_WINDOW)
-
-
-def start_hold(bench, conditions, gain, offset):
-    return bench.read(f"start_g{gain}_o{offset}", conditions, SENSING_ROW, gain, offset, excitation=False).start
-
-
-def trim_gain(bench, conditions):
+def trim_gain(bench, conditions, then=None):
+    """Gain code from the references, verified; returns the code, the reference slope against target,
+    the slope, the monitor's unit cell and the `then` read made at that code."""
     target = TARGET_SENSITIVITY / compression_factor()
 
     # monitor scales the references to absolute
     unit = unit_from_monitor(bench.monitor(conditions), MONITOR_UNITS)
     log(f"monitor: unit cell {unit * 1e15:.3f} fF")
 
-    # gain from the two references at nominal codes
-    points, slope = reference_slope(bench, conditions, unit, NOMINAL_GAIN, NOMINAL_OFFSET)
+    # gain from the two references at nominal codes; the sensing row's read that follows them is
+    # kept in case the nominal code is the one
+    points, slope, after = reference_slope(bench, conditions, unit, NOMINAL_GAIN, NOMINAL_OFFSET, then)
     gain = gain_code(points, NOMINAL_GAIN, target, CF0_UNITS, LSB_UNITS)
     log(f"reference slope {slope * 1e-12:.4f} mV/fF, target {target * 1e-12:.4f}, gain code {gain}")
 
     # verify; the neighbour is read only when the error is near half a step or more,
     # because the estimate of Cf0 in unit cells can put the code one off
-    _, slope = reference_slope(bench, conditions, unit, gain, NOMINAL_OFFSET)
+    if gain != NOMINAL_GAIN:
+        _, slope, after = reference_slope(bench, conditions, unit, gain, NOMINAL_OFFSET, then)
     error = slope / target - 1
     if abs(error) > NEIGHBOUR_SHARE * LSB_UNITS / (CF0_UNITS + gain * LSB_UNITS):
         neighbour = gain + (1 if error > 0 else -1)
         if 0 <= neighbour <= 15:
-            _, neighbour_slope = reference_slope(bench, conditions, unit, neighbour, NOMINAL_OFFSET)
+            _, neighbour_slope, neighbour_after = reference_slope(bench, conditions, unit, neighbour, NOMINAL_OFFSET,
+                                                                  then)
             if abs(neighbour_slope / target - 1) < abs(error):
-                gain, slope, error = neighbour, neighbour_slope, neighbour_slope / target - 1
+                gain, slope, after = neighbour, neighbour_slope, neighbour_after
+                error = slope / target - 1
     log(f"gain code {gain}: reference slope {slope * 1e-12:.4f} mV/fF ({error * 100:+.2f} %)")
     if abs(error) > 0.03:
         raise TrimError(f"gain verify: reference slope {error * 100:+.2f} % from target at code {gain}")
-    return gain, error
+    return gain, error, slope, unit, after
+
+
+def offset_step(gain, slope=None, unit=None):
+    """Start-level step of one offset code: the LSB's charge from vaux over Cf, through the path gain.
+    With a measured reference slope (V/F) and the monitor's unit cell, the path gain and Cf are the
+    part's own; otherwise they are the design's at the gain code."""
+    if slope is not None and unit is not None:
+        return VAUX * OFFSET_LSB_UNITS * unit * slope / EXCITATION
+    return VAUX * OFFSET_LSB_UNITS * PATH_GAIN / (CF0_UNITS + gain * LSB_UNITS)
+
+
+def start_level(bench, conditions, gain, offset, first=None):
+    """A start-level read of the sensing row at the codes, its falling edge held, from the output."""
+    read = first or bench.read(f"start_g{gain}_o{offset}", conditions, SENSING_ROW, gain, offset, excitation=HELD)
+    check_window(f"start level at offset code {offset}", read.signal, *START_WINDOW)
+    return read
+
+
+def trim_offset(bench, conditions, gain, step, first=None):
+    """Offset code from a read at the nominal code and the step, verified; returns the code, its read and
+    the nominal code's read. `first` is a held read at the nominal code made already."""
+    nominal = start_level(bench, conditions, gain, NOMINAL_OFFSET, first)
+    offset = offset_code(nominal.signal, NOMINAL_OFFSET, step, START_TARGET)
+    trimmed = start_level(bench, conditions, gain, offset) if offset != NOMINAL_OFFSET else nominal
+    log(f"start {nominal.signal:.4f} V at code {NOMINAL_OFFSET}, step {step * 1e3:.2f} mV, "
+        f"code {offset}: {trimmed.signal:.4f} V")
+
+    # the step is not exactly linear, so a verify read may favour the neighbour
+    if abs(trimmed.signal - START_TARGET) > 0.5 * step:
+        neighbour = offset + (1 if trimmed.signal > START_TARGET else -1)
+        if 0 <= neighbour <= 15:
+            level = start_level(bench, conditions, gain, neighbour)
+            if abs(level.signal - START_TARGET) < abs(trimmed.signal - START_TARGET):
+                offset, trimmed = neighbour, level
+    if abs(trimmed.signal - START_TARGET) > step:
+        raise TrimError(f"offset verify: start level {trimmed.signal:.4f} V at code {offset}")
+    return offset, trimmed, nominal
 
 
 def trim(bench):
+    """Production trim at nominal supply and temperature; returns the codes and the untrimmed start
+    level, the hold before the edge at the trimmed gain and the nominal offset code."""
     trimming = Conditions(TRIM_SUPPLY, TRIM_TEMP)
-    gain, _ = trim_gain(bench, trimming)
-    offset, _ = trim_offset(bench, trimming, gain)
-    return gain, offset
-
-
-def untrimmed_start(bench, conditions, gain):
-    # the nominal code's level, interpolated from the offset trim's reads at codes 0 and OFFSET_PROBE;
-    # the step is linear within a few mV, and a read of its own would not fit the CI budget
-    at_zero = start_hold(bench, conditions, gain, 0)
-    at_probe = start_hold(bench, conditions, gain, OFFSET_PROBE)
-    return at_zero + (at_probe - at_zero) * NOMINAL_OFFSET / OFFSET_PROBE
-
-
-def trim_offset(bench, conditions, gain):
-    at_zero = start_level(bench, conditions, gain, 0)
-    at_probe = start_level(bench, conditions, gain, OFFSET_PROBE)
-    step = (at_zero - at_probe) / OFFSET_PROBE
-    target = START_TARGET + READ_SHIFT
-    offset = offset_code(at_zero, at_probe, OFFSET_PROBE, target)
-    trimmed = start_level(bench, conditions, gain, offset)
-    log(f"start {at_zero:.4f} V at code 0, {at_probe:.4f} V at {OFFSET_PROBE}, code {offset}: {trimmed:.4f} V")
-
-    # the step is not exactly linear, so a verify read may favour the neighbour
-    if abs(trimmed - target) > 0.5 * step:
-        neighbour = offset + (1 if trimmed > target else -1)
-        if 0 <= neighbour <= 15:
-            level = start_level(bench, conditions, gain, neighbour)
-            if abs(level - target) < abs(trimmed - target):
-                offset, trimmed = neighbour, level
-    if abs(trimmed - target) > step:
-        raise TrimError(f"offset verify: start level {trimmed:.4f} V at code {offset}")
-    return offset, trimmed
+    gain, _, slope, unit, first = trim_gain(bench, trimming, then=(80e-15, HELD))
+    offset, _, nominal = trim_offset(bench, trimming, gain, offset_step(gain, slope, unit), first)
+    return gain, offset, nominal.start
 
 
 def sweep(bench, conditions, gain, offset):
-    readings, starts, references = [], [], []
+    """The five Csol points as one scan of consecutive sensing rows, each on its own Csol."""
+    rows = tuple(SENSING_ROW + index for index in range(len(CSOL_POINTS)))
     reference = ("reference", "v(xchannel.xhref.hold)")
-    for csol in CSOL_POINTS:
-        read = bench.read(f"csol{csol * 1e15:.0f}", conditions, SENSING_ROW, gain, offset, csol=csol,
-                          probes=[reference])
+    reads = bench.scan("sweep", conditions, rows, gain, offset, CSOL_POINTS, probes=[reference])
+    readings, starts, references = [], [], []
+    for csol, read in zip(CSOL_POINTS, reads):
         readings.append(read.reading)
         starts.append(read.start)
         references.append(read.probed["reference"])
@@ -310,8 +341,7 @@ def environment():
 
 def main_trim():
     bench, corner = environment()
-    gain, offset = trim(bench)
-    untrimmed = untrimmed_start(bench, Conditions(TRIM_SUPPLY, TRIM_TEMP), gain)
+    gain, offset, untrimmed = trim(bench)
 
     # the codes are frozen; the part now runs at the corner's own supply and temperature
     slope, inl, start, reference = sweep(bench, corner, gain, offset)
@@ -327,13 +357,16 @@ def main_trim():
 
 def main_mismatch():
     bench, corner = environment()
-    gain, error = trim_gain(bench, Conditions(TRIM_SUPPLY, TRIM_TEMP))
+    trimming = Conditions(TRIM_SUPPLY, TRIM_TEMP)
 
-    # end-point slope of the sensing pixel at the frozen codes, two reads to keep the run short
+    # end-point slope of the sensing pixel at the frozen codes; where the corner is the trim's own
+    # conditions, its 10 fF read is the one that follows the verified references in their scan
     low, high = CSOL_POINTS[0], CSOL_POINTS[-1]
-    readings = [bench.read(f"sensing{csol * 1e15:.0f}", corner, SENSING_ROW, gain, NOMINAL_OFFSET, csol=csol).reading
-                for csol in (low, high)]
-    slope = (readings[1] - readings[0]) / (high - low)
+    gain, error, _, _, after = trim_gain(bench, trimming, then=(low, RUNNING) if corner == trimming else None)
+    if after is None:
+        after = bench.read("sensing_low", corner, SENSING_ROW, gain, NOMINAL_OFFSET, csol=low)
+    last = bench.read("sensing_high", corner, SENSING_ROW, gain, NOMINAL_OFFSET, csol=high)
+    slope = (last.reading - after.reading) / (high - low)
     print(f"sens_mv_per_ff = {slope * 1e-12:.4f}")
     print(f"reference_error_pct = {error * 100:.3f}")
     print(f"gain_code = {gain}")
@@ -342,25 +375,28 @@ def main_mismatch():
 
 def main_offset():
     bench, corner = environment()
-    offset, _ = trim_offset(bench, corner, NOMINAL_GAIN)
+    offset, trimmed, nominal = trim_offset(bench, corner, NOMINAL_GAIN, offset_step(NOMINAL_GAIN))
 
-    print(f"start_v = {start_hold(bench, corner, NOMINAL_GAIN, offset):.4f}")
-    print(f"start_untrimmed_v = {untrimmed_start(bench, corner, NOMINAL_GAIN):.4f}")
+    # the row judges the hold just before the excitation edge, which a held read shares with a running one
+    print(f"start_v = {trimmed.start:.4f}")
+    print(f"start_untrimmed_v = {nominal.start:.4f}")
     print(f"offset_code = {offset}")
+    print(f"simulations = {bench.runs}")
 
 
 def main_offset_step():
     bench, corner = environment()
     unit = unit_from_monitor(bench.monitor(corner), MONITOR_UNITS)
-    _, slope = reference_slope(bench, corner, unit, NOMINAL_GAIN, NOMINAL_OFFSET)
-    at_zero = start_level(bench, corner, NOMINAL_GAIN, 0)
+    _, slope, _ = reference_slope(bench, corner, unit, NOMINAL_GAIN, NOMINAL_OFFSET)
+    at_zero = start_level(bench, corner, NOMINAL_GAIN, 0).signal
     plate = ("plate", "v(xchannel.xcolumn.xpix0.xoffset_q2) - v(vaux)")
-    read = bench.read("start_plate", corner, SENSING_ROW, NOMINAL_GAIN, OFFSET_PROBE, excitation=False, probes=[plate])
+    probe = 6
+    read = bench.read("start_plate", corner, SENSING_ROW, NOMINAL_GAIN, probe, excitation=HELD, probes=[plate])
     moved = at_zero - read.signal
 
     # the code's unit cells lifted by vaux, through the same Cf and path gain as the excitation
-    expected = OFFSET_PROBE * OFFSET_LSB_UNITS * unit * VAUX * slope / EXCITATION
-    print(f"offset_code{OFFSET_PROBE}_mv = {moved * 1e3:.3f}")
+    expected = probe * offset_step(NOMINAL_GAIN, slope, unit)
+    print(f"offset_code{probe}_mv = {moved * 1e3:.3f}")
     print(f"offset_expected_mv = {expected * 1e3:.3f}")
     print(f"step_error_pct = {(moved / expected - 1) * 100:.3f}")
     print(f"plate_error_mv = {abs(read.probed['plate']) * 1e3:.4f}")

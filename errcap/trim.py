@@ -130,21 +130,16 @@ def gain_code(points, code_now, target_slope, cf0_units=14.0, lsb_units=0.5):
     return code
 
 
-def offset_code(v_at_zero, v_at_full, full_code=15, target=0.30):
-    v_at_zero = _finite("start level at offset code 0", v_at_zero)
-    v_at_full = _finite("start level at full offset code", v_at_full)
+def offset_code(level, code_now, step, target=0.30):
+    level = _finite("start level", level)
+    code_now = _code("present offset code", code_now)
+    step = _finite("offset step", step)
     target = _finite("target start level", target)
-    full_code = _code("full offset code", full_code)
-    if full_code == 0:
-        raise TrimError("full offset code must be above 0")
+    if step <= 0:
+        raise TrimError(f"offset step of {step * 1e3:.2f} mV is not positive")
 
     # every offset code moves the start level down by one step
-    step = (v_at_zero - v_at_full) / full_code
-    if step <= 0:
-        raise TrimError(
-            f"offset step of {step * 1e3:.2f} mV is not positive "
-            f"({v_at_zero:.4f} V at code 0, {v_at_full:.4f} V at code {full_code})")
-    code = _nearest((v_at_zero - target) / step)
+    code = code_now + _nearest((level - target) / step)
     if not 0 <= code <= CODE_MAX:
         raise TrimError(f"offset code {code} is outside 0 to {CODE_MAX}")
     return code

@@ -44,11 +44,11 @@ def corner_run(corner):
 def table(corner, run):
     conditions = run["conditions"]
     bench = model.ModelBench(run["run"] / "tables", {conditions: run["run"] / "model_params.txt"}, seed=SEED)
-    entries = [(tester.SENSING_ROW, 1, gain, offset, csol, True)
+    entries = [(tester.SENSING_ROW, (csol,), gain, offset, tester.RUNNING)
                for gain in model.CODES for offset in model.CODES for csol in (10e-15, 150e-15)]
     _, reads = bench.batch(f"table_{corner}", conditions, entries)
     sensitivity, start = {}, {}
-    for index, (_, _, gain, offset, _, _) in enumerate(entries[::2]):
+    for index, (_, _, gain, offset, _) in enumerate(entries[::2]):
         low, high = reads[2 * index][0], reads[2 * index + 1][0]
         sensitivity[gain, offset] = model.end_point_slope(low, high) * 1e-12
         start[gain, offset] = low.start
@@ -68,7 +68,7 @@ def scan(corner, run):
     conditions = run["conditions"]
     gain, offset = int(run["figures"]["gain_code"]), int(run["figures"]["offset_code"])
     bench = model.ModelBench(run["run"] / "scan", {conditions: run["run"] / "model_params.txt"}, seed=SEED)
-    entries = [(row, 1, gain, offset, PATTERN[row] if row < 30 else 80e-15, True) for row in range(model.ROWS)]
+    entries = [(row, (PATTERN[row] if row < 30 else 80e-15,), gain, offset, tester.RUNNING) for row in range(model.ROWS)]
     _, reads = bench.batch(f"scan_{corner}", conditions, entries)
     return gain, offset, [read[0] for read in reads]
 

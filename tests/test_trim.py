@@ -107,39 +107,45 @@ def test_bad_target_raises(target):
 
 # offset code
 
-@pytest.mark.parametrize("v_at_zero, step, expected", [
-    (0.52, 0.033, 7),
-    (0.70, 0.028, 14),
-    (0.46, 0.040, 4),
-    (0.29, 0.033, 0),
+@pytest.mark.parametrize("level, code_now, step, expected", [
+    (0.30 + 3 * 0.018, 6, 0.018, 9),
+    (0.30 - 2 * 0.018 + 0.008, 6, 0.018, 4),
+    (0.52, 0, 0.033, 7),
+    (0.30 + 0.004, 9, 0.020, 9),
 ])
-def test_offset_code_known_answer(v_at_zero, step, expected):
-    code = offset_code(v_at_zero, v_at_zero - 15 * step)
+def test_offset_code_known_answer(level, code_now, step, expected):
+    # a doubled step or a step of the wrong sign lands on another code in every case
+    code = offset_code(level, code_now, step)
     assert code == expected
-    assert abs(v_at_zero - code * step - 0.30) <= step / 2
+    assert abs(level - (code - code_now) * step - 0.30) <= step / 2
 
 
-def test_offset_code_swapped_levels_raise():
+def test_offset_code_lower_level_takes_lower_code():
+    assert offset_code(0.27, 7, 0.018) < offset_code(0.33, 7, 0.018)
+
+
+def test_offset_code_negative_step_raises():
     with pytest.raises(TrimError, match="not positive"):
-        offset_code(0.52 - 15 * 0.033, 0.52)
+        offset_code(0.354, 6, -0.018)
 
 
-@pytest.mark.parametrize("v_at_zero, code", [(0.85, 17), (0.20, -3)])
-def test_offset_code_out_of_range_raises(v_at_zero, code):
+@pytest.mark.parametrize("level, code_now, code", [(0.30 + 11 * 0.018, 6, 17), (0.30 - 9 * 0.018, 6, -3)])
+def test_offset_code_out_of_range_raises(level, code_now, code):
     with pytest.raises(TrimError, match=f"offset code {code} "):
-        offset_code(v_at_zero, v_at_zero - 15 * 0.033)
+        offset_code(level, code_now, 0.018)
 
 
-@pytest.mark.parametrize("v_at_zero, v_at_full, full_code", [
-    (float("nan"), 0.025, 15),
-    (0.52, float("inf"), 15),
-    (0.52, 0.52, 15),
-    (0.52, 0.025, 0),
-    (0.52, 0.025, 16),
+@pytest.mark.parametrize("level, code_now, step", [
+    (float("nan"), 6, 0.018),
+    (0.35, 6, float("inf")),
+    (0.35, 6, 0.0),
+    (0.35, 16, 0.018),
+    (0.35, 6.0, 0.018),
+    ("garbled", 6, 0.018),
 ])
-def test_offset_code_bad_input_raises(v_at_zero, v_at_full, full_code):
+def test_offset_code_bad_input_raises(level, code_now, step):
     with pytest.raises(TrimError):
-        offset_code(v_at_zero, v_at_full, full_code=full_code)
+        offset_code(level, code_now, step)
 
 
 # monitor and windows
