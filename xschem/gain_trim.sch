@@ -42,14 +42,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C3 model=cap_mim_m3_1 W=1.33 L
 C {lab_pin.sym} 0 170 0 0 {name=l9 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 230 0 0 {name=l10 sig_type=std_logic lab=p1}
 T {bit 1, one unit} 130 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=C4 model=cap_mim_m3_1 W=1.33 L=1.33 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=C4 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 170 0 0 {name=l11 sig_type=std_logic lab=in}
 C {lab_pin.sym} 600 230 0 0 {name=l12 sig_type=std_logic lab=p2}
-T {bit 2, two units} 730 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C5 model=cap_mim_m3_1 W=1.33 L=1.33 MF=4 spiceprefix=X}
+T {bit 2, first of two units} 730 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C5 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l13 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1200 230 0 0 {name=l14 sig_type=std_logic lab=p3}
-T {bit 3, four units} 1330 180 0 0 0.2 0.2 {}
+T {bit 3, first of four units} 1330 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MN0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l15 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1820 230 0 1 {name=l16 sig_type=std_logic lab=vss}
@@ -146,3 +146,19 @@ C {lab_pin.sym} 1820 1030 0 1 {name=l80 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1780 1000 0 0 {name=l81 sig_type=std_logic lab=rst_row_b}
 C {lab_pin.sym} 1820 1000 0 1 {name=l82 sig_type=std_logic lab=vdd}
 T {pfet half for vfb near 1 V} 1930 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C7 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l83 sig_type=std_logic lab=in}
+C {lab_pin.sym} 0 1230 0 0 {name=l84 sig_type=std_logic lab=p2}
+T {bit 2, second unit} 130 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=C8 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1170 0 0 {name=l85 sig_type=std_logic lab=in}
+C {lab_pin.sym} 600 1230 0 0 {name=l86 sig_type=std_logic lab=p3}
+T {bit 3, second unit} 730 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=C9 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l87 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1200 1230 0 0 {name=l88 sig_type=std_logic lab=p3}
+T {bit 3, third unit} 1330 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1200 0 0 {name=C10 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1170 0 0 {name=l89 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1800 1230 0 0 {name=l90 sig_type=std_logic lab=p3}
+T {bit 3, fourth unit} 1930 1180 0 0 0.2 0.2 {}
