@@ -1,7 +1,6 @@
 # sizes from the schematic (W is the total over nf fingers)
 set unit 1.17
-set gain_unit 1.33
-set cf0 3.08
+set cf0 3.13
 set c1_units 24
 set size {
     mn1 {0.3 32 8}   mp1 {0.35 48 12}   mn2 {0.5 8 2}   mp2 {0.5 48 12}
@@ -10,6 +9,17 @@ set size {
     mp6 {0.15 1 1}   mn9 {0.15 4 1}     mp9 {0.15 4 1}      mn10 {0.15 2 1}
     mp10 {0.15 2 1}  switch {0.15 0.42 1}
 }
+
+# trim sites keep the pitch of a 1.33 um plate, which fixes the code lines and pins
+set site 1.33
+# gain unit, for an LSB near 4.5% of Cf0
+set gain_unit 1.24
+# each cell of the gain bit 0 pair, larger than the unit by the series node's own wiring
+set gain_pair 1.31
+# offset unit, for a step near 18 mV at the output
+set offset_unit 1.19
+# offset bit 0 pair, sized the same way
+set offset_pair 1.26
 
 load pixel_core -force
 drc off
@@ -190,8 +200,8 @@ set xmn2 [expr {$xcol - 0.45 - [span mn2] / 2}]
 set xmn1 [expr {$xmn2 - [span mn2] / 2 - 0.27 - [span mn1] / 2}]
 
 # trim array
-set px [expr {$gain_unit + 1.48}]
-set py [expr {$gain_unit + 1.75}]
+set px [expr {$site + 1.48}]
+set py [expr {$site + 1.75}]
 set split 0.73
 set ax [expr {$xcol + 0.8}]
 set ay 6.3
@@ -205,30 +215,35 @@ proc rowy {r} {
     expr {$ay + $r * $py}
 }
 
-# every site carries a plate of the gain unit's size and the smaller offset cap is centred
-# on it, so the offset block mirrors the gain block exactly
-proc side {c} {
-    global unit gain_unit
-    expr {$c < 4 ? $gain_unit : $unit}
+# every site carries a bottom plate of the site's size and its capacitor is centred on it,
+# so the offset block mirrors the gain block exactly
+proc side {c r} {
+    global gain_unit gain_pair offset_unit offset_pair
+    set prefix [expr {$c < 4 ? "gain" : "offset"}]
+    set column [expr {$c < 4 ? $c : 7 - $c}]
+    if {$column == 2 && ($r == 1 || $r == 3)} {
+        return [set ${prefix}_pair]
+    }
+    set ${prefix}_unit
 }
 
 # via2 slot k of a core unit's tab, mirrored in the offset block
 proc slot {c k} {
-    global gain_unit
+    global site
     if {$c < 4} {
         expr {[colx $c] + 0.05 + 0.42 * $k}
     } else {
-        expr {[colx $c] + $gain_unit - 0.05 - 0.42 * $k}
+        expr {[colx $c] + $site - 0.05 - 0.42 * $k}
     }
 }
 
 proc mim {c r} {
-    global gain_unit
+    global site
     set x [colx $c]
     set y [rowy $r]
-    set s [side $c]
-    set d [expr {($gain_unit - $s) / 2}]
-    rect m3 [expr {$x - 0.14}] [expr {$y - 0.41}] [expr {$x + $gain_unit + 0.14}] [expr {$y + $gain_unit + 0.14}]
+    set s [side $c $r]
+    set d [expr {($site - $s) / 2}]
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.41}] [expr {$x + $site + 0.14}] [expr {$y + $site + 0.14}]
     set x [expr {$x + $d}]
     set y [expr {$y + $d}]
     rect mimcap $x $y [expr {$x + $s}] [expr {$y + $s}]
@@ -238,9 +253,9 @@ proc mim {c r} {
 
 # the via3 on a unit's tab, at the end away from the block's centre column
 proc tabvia3 {c r} {
-    global gain_unit
-    set d [expr {($gain_unit - [side $c]) / 2}]
-    set x [expr {$c < 4 ? [colx $c] + $gain_unit - $d - 0.36 : [colx $c] + $d + 0.36}]
+    global site
+    set d [expr {($site - [side $c $r]) / 2}]
+    set x [expr {$c < 4 ? [colx $c] + $site - $d - 0.36 : [colx $c] + $d + 0.36}]
     via 3 $x [expr {[rowy $r] - 0.24}]
     return $x
 }
@@ -261,21 +276,34 @@ for {set c 0} {$c < 8} {incr c} {
 }
 for {set c 0} {$c < 7} {incr c} {
     foreach r {0 4} {
-        rect m3 [expr {[colx $c] + $gain_unit}] [expr {[rowy $r] + 0.2}] [colx [expr {$c + 1}]] [expr {[rowy $r] + 0.7}]
+        rect m3 [expr {[colx $c] + $site}] [expr {[rowy $r] + 0.2}] [colx [expr {$c + 1}]] [expr {[rowy $r] + 0.7}]
     }
 }
 for {set r 0} {$r < 4} {incr r} {
     foreach c {0 7} {
-        rect m3 [expr {[colx $c] + 0.2}] [expr {[rowy $r] + $gain_unit}] [expr {[colx $c] + 0.7}] [rowy [expr {$r + 1}]]
+        rect m3 [expr {[colx $c] + 0.2}] [expr {[rowy $r] + $site}] [expr {[colx $c] + 0.7}] [rowy [expr {$r + 1}]]
     }
 }
 
-# common centroid of each 3 x 3 block: b3 at the corners, b2 beside the centre,
-# b1 in the centre, the series pair of b0 above (top on in) and below (top on the mid node)
+# the offset block is the gain block mirrored about the array's centre line
+set xm [expr {([colx 3] + $site + [colx 4]) / 2}]
+proc mx {side x} {
+    global xm
+    expr {$side ? 2 * $xm - $x : $x}
+}
+
+proc centre {c} {global site; expr {[colx $c] + $site / 2}}
+proc padmid {r} {global site; expr {[rowy $r] + ($site + 0.1) / 2}}
+proc gapx {c} {global site; expr {([colx $c] + $site + [colx [expr {$c + 1}]]) / 2}}
+proc band {r} {global site; expr {[rowy $r] + $site + 0.74}}
+
+# common centroid of each 3 x 3 block: b3 at the corners, b2 beside the centre, b1 in the
+# centre, and the series pair of b0 above and below it. Every unit has its top plate on in
+# except the upper cell of the pair, whose top plate is the series node.
 set block {
-    {1 3 p3 0} {2 3 mid 0} {3 3 p3 0}
-    {1 2 p2 1} {2 2 p1 1} {3 2 p2 1}
-    {1 1 p3 0} {2 1 p0 2} {3 1 p3 0}
+    {1 3 p3 0} {2 3 p0 2} {3 3 p3 0}
+    {1 2 p2 1} {2 2 p1 0} {3 2 p2 1}
+    {1 1 p3 0} {2 1 mid 1} {3 1 p3 0}
 }
 foreach {prefix first} {gain 0 offset 1} {
     foreach unitspec $block {
@@ -287,34 +315,36 @@ foreach {prefix first} {gain 0 offset 1} {
     }
 }
 
-# the offset block is the gain block mirrored about the array's centre line
-set xm [expr {([colx 3] + $gain_unit + [colx 4]) / 2}]
-proc mx {side x} {
-    global xm
-    expr {$side ? 2 * $xm - $x : $x}
-}
-
-proc centre {c} {global gain_unit; expr {[colx $c] + $gain_unit / 2}}
-proc padmid {r} {global gain_unit; expr {[rowy $r] + ($gain_unit + 0.1) / 2}}
-
-# top plates: in on metal4, the mid node of the series pair routed around the centre unit
+# top plates on metal4. Every unit on in rises by the same stub into the band above its row,
+# and the bands meet trunks in the outer gaps and between the blocks, so that each unit
+# carries the same wiring to its own plate node.
 foreach side {0 1} {
-    foreach c {1 3} {
-        wire m4 0.3 [mx $side [centre $c]] [padmid 1] [mx $side [centre $c]] [padmid 3]
+    foreach unitspec $block {
+        lassign $unitspec c r
+        if {$c == 2 && $r == 3} continue
+        set x [mx $side [centre $c]]
+        wire m4 0.3 $x [padmid $r] $x [expr {[band $r] + 0.15}]
     }
-    wire m4 0.3 [mx $side [centre 1]] [padmid 3] [mx $side [centre 3]] [padmid 3]
-    wire m4 0.3 [mx $side [centre 1]] [padmid 2] [mx $side [centre 2]] [padmid 2]
-    set x [tabvia3 [expr {$side ? 5 : 2}] 3]
-    set xgap [mx $side [expr {[colx 2] + $gain_unit + 0.74}]]
-    set yv [expr {[rowy 3] - 0.24}]
-    set yh [expr {[rowy 1] + $gain_unit + 0.55}]
-    wire m4 0.3 $x $yv $xgap $yv
-    wire m4 0.3 $xgap [expr {$yv + 0.15}] $xgap [expr {$yh - 0.15}]
-    wire m4 0.3 $xgap $yh [mx $side [centre 2]] $yh
-    wire m4 0.3 [mx $side [centre 2]] [expr {$yh + 0.15}] [mx $side [centre 2]] [padmid 1]
+    set x [mx $side [gapx 0]]
+    wire m4 0.3 $x [expr {[band 1] - 0.15}] $x [expr {[band 3] + 0.15}]
+    wire m4 0.3 $x [band 1] [mx $side [centre 1]] [band 1]
+    wire m4 0.3 $x [band 2] [mx $side [centre 1]] [band 2]
+
+    # series node: the upper cell's top plate runs down the gap beside the centre column, where
+    # no band crosses, to the lower cell's bottom plate, which carries the node to its switch.
+    # A metal3 landing of its own could not keep 1.34 um from every MIM (capm.11).
+    set x [mx $side [gapx 1]]
+    set ytab [expr {[rowy 1] - 0.24}]
+    wire m4 0.3 [mx $side [centre 2]] [padmid 3] $x [padmid 3]
+    wire m4 0.3 $x [expr {$ytab - 0.15}] $x [expr {[padmid 3] + 0.15}]
+    wire m4 0.3 $x $ytab [mx $side [slot 2 0]] $ytab
+    via 3 [mx $side [slot 2 0]] $ytab
 }
-wire m4 0.3 [centre 3] [padmid 3] [centre 4] [padmid 3]
-set yspoke [expr {[rowy 2] + $gain_unit + 0.67}]
+wire m4 0.3 $xm [expr {[band 1] - 0.15}] $xm [expr {[band 3] + 0.15}]
+wire m4 0.3 [centre 2] [band 1] [centre 5] [band 1]
+wire m4 0.3 [centre 2] [band 2] [centre 5] [band 2]
+wire m4 0.3 [gapx 0] [band 3] [gapx 6] [band 3]
+set yspoke [band 2]
 
 # switch rows below the array: A lvt to fb (gain) or to vaux (offset), B to vss, C pfets to fb
 set ya [expr {$ay - 1.8}]
@@ -347,17 +377,20 @@ foreach gap $gaps bit $bits {
     set node(gain,p$bit) $mid
     set node(offset,p$bit) [mx 1 $mid]
 }
-set node(gain,mid) [expr {[colx 2] + 0.36}]
+set node(gain,mid) [slot 2 1]
 set node(offset,mid) [mx 1 $node(gain,mid)]
 set line(vaux) [expr {[colx 7] + 0.4}]
 set xreset(gain) [expr {[colx 2] + 0.86}]
 set xreset(offset) [mx 1 $xreset(gain)]
 
-# plate drops: down from the tabs, across on metal1 at their own level, down to the switches
-set level {p1 0 p0 1 p2 2 p3 3 mid 4}
+# plate drops: down from the tabs, across on metal1 at their own level, down to the switches.
+# The centre unit crosses between rows 1 and 2 instead, so that its drop stays clear of the
+# series node's plate below it.
+foreach {net k} {p0 1 p2 2 p3 3 mid 4} {set across($net) [jog $k]}
+set across(p1) [band 1]
 foreach prefix {gain offset} {
     foreach net {p0 p1 p2 p3 mid} {
-        set y [jog [dict get $level $net]]
+        set y $across($net)
         set xs [list $node($prefix,$net)]
         foreach drop $drops($prefix,$net) {
             lassign $drop x ytab
@@ -365,12 +398,7 @@ foreach prefix {gain offset} {
             if {$net ne "mid"} {via 1 $x $y}
             lappend xs $x
         }
-        if {$net eq "mid"} {
-            # the reset node moves only a little, so it stays on metal2
-            lassign [lindex $drops($prefix,$net) 0] x
-            wire m2 0.2 $x $y $node($prefix,$net) $y
-            continue
-        }
+        if {$net eq "mid"} continue
         via 1 $node($prefix,$net) $y
         wire m1 0.26 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
     }
@@ -396,18 +424,18 @@ foreach bit $bits {
     trimswitch xgain_mn[expr {2 * $bit + 1}] nfet_01v8_lvt $xg $ya $xn $xg $ya
     trimswitch xgain_mn[expr {2 * $bit + 2}] nfet_01v8 $xb $yb $xn $xb $yb
     trimswitch xgain_mp[expr {2 * $bit + 1}] pfet_01v8 $xb $yc $xn $xb $yc
-    wire m2 0.2 $xn [jog [dict get $level p$bit]] $xn $yc
+    wire m2 0.2 $xn $across(p$bit) $xn $yc
     set xu $line(up$bit)
     set xd $line(dn$bit)
     set xq $node(offset,p$bit)
     trimswitch xoffset_mn[expr {2 * $bit}] nfet_01v8 $xu $ya $xq $xu $ya
     trimswitch xoffset_mn[expr {2 * $bit + 1}] nfet_01v8 $xd $yb $xq $xd $yb
-    wire m2 0.2 $xq [jog [dict get $level p$bit]] $xq $yb
+    wire m2 0.2 $xq $across(p$bit) $xq $yb
 }
 trimswitch xgain_mn0 nfet_01v8 $xreset(gain) $yb $node(gain,mid) $xreset(gain) $yb
 trimswitch xoffset_mn8 nfet_01v8 $xreset(offset) $yb $node(offset,mid) $xreset(offset) $yb
 foreach prefix {gain offset} {
-    wire m2 0.2 $node($prefix,mid) [jog [dict get $level mid]] $node($prefix,mid) $yb
+    wire m2 0.2 $node($prefix,mid) $across(mid) $node($prefix,mid) $yb
 }
 
 # rails
@@ -421,8 +449,8 @@ via 1 $xfb [expr {$ya - 0.5}]
 via 1 $xfb [expr {$yc - 0.5}]
 
 # cell outline, row lines on metal3 and column lines on metal2
-set width [g [expr {[colx 7] + $gain_unit + 1.0}]]
-set height [g [expr {[rowy 4] + $gain_unit + 0.4}]]
+set width [g [expr {[colx 7] + $site + 1.0}]]
+set height [g [expr {[rowy 4] + $site + 0.4}]]
 set band {vss 4.68 rst_row 4.04 rst_row_b 3.40 con 2.76 con_b 2.12 sel 1.48 sel_b 0.84 vdd 0.20}
 foreach {net y} $band {
     set row($net) $y
@@ -438,7 +466,7 @@ foreach prefix {gain offset} {
     via 2 $xreset($prefix) $row(rst_row)
     wire m2 0.2 $xreset($prefix) $yp $xreset($prefix) $row(rst_row)
 }
-set xv [expr {[colx 7] + $gain_unit + 0.7}]
+set xv [expr {[colx 7] + $site + 0.7}]
 via 1 $xv [expr {$yb - 0.5}]
 wire m2 0.2 $xv [expr {$yb - 0.5}] $xv $row(vss)
 via 2 $xv $row(vss)

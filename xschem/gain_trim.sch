@@ -22,31 +22,31 @@ C {ipin.sym} -400 280 0 0 {name=p15 lab=rst_row_b}
 C {ipin.sym} -400 300 0 0 {name=p16 lab=vfb}
 C {iopin.sym} -400 320 0 0 {name=p17 lab=vdd}
 C {iopin.sym} -400 340 0 0 {name=p18 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=3.08 L=3.08 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=3.13 L=3.13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=fb}
-T {Cf0 half, 20.8 fF: a large cell moves less over the MIM corners than a unit; the drawn core adds 3.5 fF of wiring from in and fb to col, and the code range is centred on the sum} 130 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C6 model=cap_mim_m3_1 W=3.08 L=3.08 MF=1 spiceprefix=X}
+T {Cf0 half, 21.6 fF. A large cell moves less over the MIM corners than a unit. The drawn core adds about 3 fF of wiring from in and fb to col, and Cf0 is set on the sum} 130 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C6 model=cap_mim_m3_1 W=3.13 L=3.13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l3 sig_type=std_logic lab=in}
 C {lab_pin.sym} 600 30 0 0 {name=l4 sig_type=std_logic lab=fb}
 T {Cf0 half, placed opposite the first} 730 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=1.31 L=1.31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1200 30 0 0 {name=l6 sig_type=std_logic lab=mid}
-T {bit 0: two 1.33 um units in series, 2.19 fF; the unit is larger than U so that 15 codes span the spread of Cf0 over the MIM and process corners and their crossings} 1330 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+T {bit 0: two cells in series, each larger than a unit so that the pair, loaded by the wiring of mid, makes half of bit 1. The bottom plate of this cell carries mid to its reset switch} 1330 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2 model=cap_mim_m3_1 W=1.31 L=1.31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l7 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1800 30 0 0 {name=l8 sig_type=std_logic lab=p0}
-T {bit 0, second cell} 1930 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C3 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+T {bit 0, second cell, top plate on mid} 1930 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C3 model=cap_mim_m3_1 W=1.24 L=1.24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l9 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 230 0 0 {name=l10 sig_type=std_logic lab=p1}
-T {bit 1, one unit} 130 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=C4 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+T {bit 1, one unit. With its wiring it makes an LSB near 4.5% of Cf0, so that 15 codes span the spread of the required Cf} 130 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=C4 model=cap_mim_m3_1 W=1.24 L=1.24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 170 0 0 {name=l11 sig_type=std_logic lab=in}
 C {lab_pin.sym} 600 230 0 0 {name=l12 sig_type=std_logic lab=p2}
 T {bit 2, first of two units} 730 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C5 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C5 model=cap_mim_m3_1 W=1.24 L=1.24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l13 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1200 230 0 0 {name=l14 sig_type=std_logic lab=p3}
 T {bit 3, first of four units} 1330 180 0 0 0.2 0.2 {}
@@ -146,19 +146,19 @@ C {lab_pin.sym} 1820 1030 0 1 {name=l80 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1780 1000 0 0 {name=l81 sig_type=std_logic lab=rst_row_b}
 C {lab_pin.sym} 1820 1000 0 1 {name=l82 sig_type=std_logic lab=vdd}
 T {pfet half for vfb near 1 V} 1930 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C7 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C7 model=cap_mim_m3_1 W=1.24 L=1.24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l83 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 1230 0 0 {name=l84 sig_type=std_logic lab=p2}
 T {bit 2, second unit} 130 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=C8 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=C8 model=cap_mim_m3_1 W=1.24 L=1.24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 0 {name=l85 sig_type=std_logic lab=in}
 C {lab_pin.sym} 600 1230 0 0 {name=l86 sig_type=std_logic lab=p3}
 T {bit 3, second unit} 730 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=C9 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=C9 model=cap_mim_m3_1 W=1.24 L=1.24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1170 0 0 {name=l87 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1200 1230 0 0 {name=l88 sig_type=std_logic lab=p3}
 T {bit 3, third unit} 1330 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1200 0 0 {name=C10 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1200 0 0 {name=C10 model=cap_mim_m3_1 W=1.24 L=1.24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1170 0 0 {name=l89 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1800 1230 0 0 {name=l90 sig_type=std_logic lab=p3}
 T {bit 3, fourth unit} 1930 1180 0 0 0.2 0.2 {}
