@@ -14,7 +14,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES) pixel_core))
 SETUP := build/.python
 LAYOUT := build/layout/pixel_core.gds
 
-.PHONY: all netlists layout sim trim test logic review crossings mismatch flow flow_plot model-tables model-params model-scan results datasheet-plots clean
+.PHONY: all netlists layout sim trim test logic review crossings offset-sweep mismatch flow flow_plot model-tables model-params model-scan results datasheet-plots clean
 all: netlists
 
 $(SETUP): requirements.txt
@@ -69,6 +69,10 @@ logic:
 # design-review runs at the three corners, written to doc/review_results.rst
 review: $(SETUP) netlists $(LAYOUT)
 	$(PYTHON) scripts/review.py review
+
+# the start level over every offset code at the three corners, written to doc/offset_sweep.rst
+offset-sweep: $(SETUP) netlists $(LAYOUT)
+	$(PYTHON) scripts/review.py offset
 
 # the mismatch bench over twelve samples of another draw, written to doc/mismatch.rst
 mismatch: $(SETUP) netlists $(LAYOUT)

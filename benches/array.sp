@@ -1,5 +1,5 @@
 * the channel with its electrodes and static pins, set by parameters
-.param gain_code=8 offset_code=7
+.param gain_code=6 offset_code=5
 .func bit(code, position) {floor(code / pow(2, position)) - 2 * floor(code / pow(2, position + 1))}
 
 xchannel el0 el1 el2 el3 el4 el5 el6 el7 el8 el9 el10 el11 el12 el13 el14 el15 el16 el17 el18 el19 el20 el21 el22 el23 el24 el25 el26 el27 el28 el29
@@ -42,7 +42,7 @@ xel26 exc el26 electrode csol={csol_row26}
 xel27 exc el27 electrode csol={csol_row27}
 xel28 exc el28 electrode csol={csol_row28}
 xel29 exc el29 electrode csol={csol_row29}
-* codes, static, pins through 1 kohm
+* gain code, static, pins through 1 kohm
 vg0 g0_pin 0 {vdd * bit(gain_code, 0)}
 rg0 g0_pin g0 1k
 vg1 g1_pin 0 {vdd * bit(gain_code, 1)}
@@ -51,11 +51,19 @@ vg2 g2_pin 0 {vdd * bit(gain_code, 2)}
 rg2 g2_pin g2 1k
 vg3 g3_pin 0 {vdd * bit(gain_code, 3)}
 rg3 g3_pin g3 1k
-vo0 o0_pin 0 {vdd * bit(offset_code, 0)}
+
+* offset code pins; in a code sweep each bit also takes a square wave, so that the code counts up by one
+* a read, changing 10 ns into each read's reset; otherwise the square waves start after the run
+.param offset_sweep=0 sweep_start=210n
+vo0 o0_pin o0_sweep {vdd * bit(offset_code, 0)}
+vo0_sweep o0_sweep 0 pulse(0 {offset_sweep * vdd} {offset_sweep ? sweep_start + 200n : 1} 0.2n 0.2n 199.8n 400n)
 ro0 o0_pin o0 1k
-vo1 o1_pin 0 {vdd * bit(offset_code, 1)}
+vo1 o1_pin o1_sweep {vdd * bit(offset_code, 1)}
+vo1_sweep o1_sweep 0 pulse(0 {offset_sweep * vdd} {offset_sweep ? sweep_start + 400n : 1} 0.2n 0.2n 399.8n 800n)
 ro1 o1_pin o1 1k
-vo2 o2_pin 0 {vdd * bit(offset_code, 2)}
+vo2 o2_pin o2_sweep {vdd * bit(offset_code, 2)}
+vo2_sweep o2_sweep 0 pulse(0 {offset_sweep * vdd} {offset_sweep ? sweep_start + 800n : 1} 0.2n 0.2n 799.8n 1600n)
 ro2 o2_pin o2 1k
-vo3 o3_pin 0 {vdd * bit(offset_code, 3)}
+vo3 o3_pin o3_sweep {vdd * bit(offset_code, 3)}
+vo3_sweep o3_sweep 0 pulse(0 {offset_sweep * vdd} {offset_sweep ? sweep_start + 1600n : 1} 0.2n 0.2n 1599.8n 3200n)
 ro3 o3_pin o3 1k

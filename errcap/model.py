@@ -38,8 +38,8 @@ DRAWN_ROWS = 3                       # rows 0, 30 and 31 of benches/slice.sp
 AC_FREQUENCY = 1e6
 
 # slice reads at the nominal codes; the quiet reads run without excitation
-FIT_GAIN = 8
-FIT_OFFSET = 7
+FIT_GAIN = tester.NOMINAL_GAIN
+FIT_OFFSET = tester.NOMINAL_OFFSET
 FIT_LOW = 10e-15
 FIT_HIGH = 150e-15
 SLICE_READS = {

@@ -29,24 +29,28 @@ ROWS = 32
 SENSING_ROW = 0
 REFERENCE_ROWS = ((30, 7), (31, 35))  # row, unit cells
 MONITOR_UNITS = 35
-NOMINAL_GAIN = 8
-NOMINAL_OFFSET = 7
+NOMINAL_GAIN = 6
+NOMINAL_OFFSET = 5
 
 # Cf0, the gain LSB and the offset LSB in monitor unit cells, from the pixel bench at tt (extracted core);
-# the gain units and Cf0 are not built from U, so these move a little over the capacitor corners, and the
+# Cf0 and the trim units are not built from U, so these move a little over the capacitor corners, and the
 # verify reads catch a code that this puts one off
-CF0_UNITS = 12.96
-LSB_UNITS = 0.629
-OFFSET_LSB_UNITS = 0.5
+CF0_UNITS = 13.32
+LSB_UNITS = 0.601
+OFFSET_LSB_UNITS = 0.560
 
 # gain of the follower, holds and buffer, for the offset step at a gain code where no reference slope
 # has been read
 PATH_GAIN = 0.92
 
 # excitation of the last read of a scan: running at 10 MHz, or held high through the read, so that the
-# signal hold keeps the start level that a running read has just before its falling edge, rising-edge
-# residue included, and the output reads it
+# signal hold keeps the start level, rising-edge residue included, and the output reads it
 RUNNING, HELD = "running", "held"
+
+# A held read's output lies below the level that its signal hold, like a running read's, has just before
+# the falling edge, because the solution resistance goes on feeding current through Csol until the hold
+# closes, 32.5 ns later. The trim aims the held output this much below the target.
+START_SHIFT = 0.0116
 
 # time before the first measured read, a whole number of excitation periods with the previous row
 # in scan order selected; the bias filters of the buffer need about 200 ns from power-up to settle
@@ -150,21 +154,23 @@ class Bench:
     def read(self, name, conditions, row, gain, offset, csol=80e-15, excitation=RUNNING, probes=()):
         return self.scan(name, conditions, (row,), gain, offset, (csol,), excitation, probes)[0]
 
-    def scan(self, name, conditions, rows, gain, offset, csols=None, excitation=RUNNING, probes=()):
+    def scan(self, name, conditions, rows, gain, offset, csols=None, excitation=RUNNING, probes=(), sweep=False):
         """Reads of consecutive rows in scan order, in one run, each sensing row on its own Csol (80 fF
         unless given); the excitation setting applies to the last read. A read is made once for each set
-        of codes."""
+        of codes. With sweep, the offset code counts up by one a read from the code given."""
         csols = tuple(csols) if csols is not None else (80e-15,) * len(rows)
         if len(csols) != len(rows):
             raise SimulationError(f"{len(csols)} Csol values for {len(rows)} rows")
-        keys = [(conditions, row, gain, offset, csol, excitation if index == len(rows) - 1 else RUNNING,
-                 tuple(probes)) for index, (row, csol) in enumerate(zip(rows, csols))]
+        keys = [(conditions, row, gain, offset + index if sweep else offset, csol,
+                 excitation if index == len(rows) - 1 else RUNNING, tuple(probes))
+                for index, (row, csol) in enumerate(zip(rows, csols))]
         if any(key not in self.reads for key in keys):
-            for key, read in zip(keys, self.simulate(name, conditions, rows, gain, offset, csols, excitation, probes)):
+            reads = self.simulate(name, conditions, rows, gain, offset, csols, excitation, probes, sweep)
+            for key, read in zip(keys, reads):
                 self.reads[key] = read
         return [self.reads[key] for key in keys]
 
-    def simulate(self, name, conditions, rows, gain, offset, csols, excitation, probes):
+    def simulate(self, name, conditions, rows, gain, offset, csols, excitation, probes, sweep=False):
         if not rows or any((b - a) % ROWS != 1 for a, b in zip(rows, rows[1:])):
             raise SimulationError(f"rows {rows} are not consecutive in scan order")
         if excitation not in (RUNNING, HELD):
@@ -189,8 +195,11 @@ class Bench:
         held = PREROLL + (len(rows) - 1) * timing.READ + timing.excitation_edge(0) if excitation == HELD else -1
         electrodes = " ".join(f"csol_row{row}={csol:.6g}" for row, csol in zip(rows, csols)
                               if row < REFERENCE_ROWS[0][0])
+        if sweep and offset + len(rows) - 1 > 15:
+            raise SimulationError(f"an offset sweep from code {offset} over {len(rows)} reads passes code 15")
         body = "\n".join([
             ".option klu",
+            *([f".param offset_sweep=1 sweep_start={PREROLL + 10e-9:.6g}"] if sweep else []),
             f".param first_row={rows[0]} previous_row={(rows[0] - 1) % ROWS} scan_reads={len(rows)}",
             f".param row_change={PREROLL:.6g} gain_code={gain} offset_code={offset}",
             *([f".param {electrodes}"] if electrodes else []),
@@ -286,21 +295,23 @@ def start_level(bench, conditions, gain, offset, first=None):
 def trim_offset(bench, conditions, gain, step, first=None):
     """Offset code from a read at the nominal code and the step, verified; returns the code, its read and
     the nominal code's read. `first` is a held read at the nominal code made already."""
+    aim = START_TARGET - START_SHIFT
     nominal = start_level(bench, conditions, gain, NOMINAL_OFFSET, first)
-    offset = offset_code(nominal.signal, NOMINAL_OFFSET, step, START_TARGET)
+    offset = offset_code(nominal.signal, NOMINAL_OFFSET, step, aim)
     trimmed = start_level(bench, conditions, gain, offset) if offset != NOMINAL_OFFSET else nominal
-    log(f"start {nominal.signal:.4f} V at code {NOMINAL_OFFSET}, step {step * 1e3:.2f} mV, "
-        f"code {offset}: {trimmed.signal:.4f} V")
+    log(f"held start {nominal.signal:.4f} V at code {NOMINAL_OFFSET} (hold {nominal.start:.4f} V before the edge), "
+        f"step {step * 1e3:.2f} mV, code {offset}: {trimmed.signal:.4f} V (hold {trimmed.start:.4f} V)")
 
-    # the step is not exactly linear, so a verify read may favour the neighbour
-    if abs(trimmed.signal - START_TARGET) > 0.5 * step:
-        neighbour = offset + (1 if trimmed.signal > START_TARGET else -1)
+    # a code that the step's estimate puts one off is caught by the verify read
+    if abs(trimmed.signal - aim) > 0.5 * step:
+        neighbour = offset + (1 if trimmed.signal > aim else -1)
         if 0 <= neighbour <= 15:
             level = start_level(bench, conditions, gain, neighbour)
-            if abs(level.signal - START_TARGET) < abs(trimmed.signal - START_TARGET):
+            log(f"code {neighbour}: {level.signal:.4f} V (hold {level.start:.4f} V)")
+            if abs(level.signal - aim) < abs(trimmed.signal - aim):
                 offset, trimmed = neighbour, level
-    if abs(trimmed.signal - START_TARGET) > step:
-        raise TrimError(f"offset verify: start level {trimmed.signal:.4f} V at code {offset}")
+    if abs(trimmed.signal - aim) > step:
+        raise TrimError(f"offset verify: held start level {trimmed.signal:.4f} V at code {offset}")
     return offset, trimmed, nominal
 
 
@@ -384,6 +395,26 @@ def main_offset():
     print(f"simulations = {bench.runs}")
 
 
+def main_offset_sweep():
+    """Start level over every offset code at the corner, nominal gain code: sixteen consecutive rows in one
+    scan, the code counting up by one a read, each level the signal hold just before its falling edge."""
+    bench, corner = environment()
+    reads = bench.scan("offset_sweep", corner, tuple(range(16)), NOMINAL_GAIN, 0, sweep=True)
+    levels = [read.start for read in reads]
+    steps = [high - low for high, low in zip(levels, levels[1:])]
+    mean = (levels[0] - levels[-1]) / 15
+    if not mean > 0:
+        raise SimulationError(f"start level rises over the offset codes ({levels[0]:.4f} to {levels[-1]:.4f} V)")
+    for code, level in enumerate(levels):
+        print(f"start_code{code}_v = {level:.5f}")
+    for bit in range(4):
+        print(f"bit{bit}_mv = {(levels[0] - levels[2 ** bit]) * 1e3:.3f}")
+    print(f"step_mv = {mean * 1e3:.3f}")
+    print(f"step_min_mv = {min(steps) * 1e3:.3f}")
+    print(f"step_max_mv = {max(steps) * 1e3:.3f}")
+    print(f"dnl_lsb = {max(abs(step / mean - 1) for step in steps):.4f}")
+
+
 def main_offset_step():
     bench, corner = environment()
     unit = unit_from_monitor(bench.monitor(corner), MONITOR_UNITS)
@@ -403,7 +434,8 @@ def main_offset_step():
 
 
 if __name__ == "__main__":
-    commands = {"trim": main_trim, "mismatch": main_mismatch, "offset": main_offset, "offset_step": main_offset_step}
+    commands = {"trim": main_trim, "mismatch": main_mismatch, "offset": main_offset, "offset_step": main_offset_step,
+                "offset_sweep": main_offset_sweep}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         raise SystemExit(f"usage: python3 -m errcap.tester {{{'|'.join(commands)}}}")
     try:

@@ -71,3 +71,21 @@ def test_phase_times_match_the_measurement():
     assert sig_delay + sig_width + edge == pytest.approx(timing.READ_SIGNAL_END, abs=0.3e-9)
     exc_delay, exc_width = pulse_edges(deck, "vexc")
     assert exc_delay + 1e-9 + exc_width == pytest.approx(timing.EXCITATION_FALL, abs=0.3e-9)
+
+
+def test_bench_nominal_codes_match_the_tester():
+    from errcap.tester import NOMINAL_GAIN, NOMINAL_OFFSET
+    text = (ROOT / "benches" / "array.sp").read_text()
+    codes = re.search(r"^\.param gain_code=(\d+) offset_code=(\d+)", text, re.M)
+    assert (int(codes.group(1)), int(codes.group(2))) == (NOMINAL_GAIN, NOMINAL_OFFSET)
+
+
+def test_held_excitation_fills_the_low_half_period():
+    # the held source must rise exactly as the excitation falls and fall as it rises again, with the
+    # same 1 ns edges, or the plate would see a step of its own
+    text = (ROOT / "benches" / "supplies.sp").read_text()
+    running = re.search(r"^vexc\s.*pulse\(0 \{excitation\} \{[^}]*\} (\S+) (\S+) (\S+) (\S+)\)", text, re.M).groups()
+    held = re.search(r"^vexc_held\s.*pulse\(0 \{[^}]*\} \{[^}]*\} (\S+) (\S+) (\S+) (\S+)\)", text, re.M).groups()
+    rise, fall, width, period = running
+    assert held[0] == fall and held[1] == rise
+    assert held[2] == "49n" and width == "49n" and period == "100n"

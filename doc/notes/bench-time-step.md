@@ -1,0 +1,17 @@
+# Time step of the tester's reads
+
+The tester's decks ran `tran 0.5n ...` on the understanding that the print step does not bound the time
+step. ngspice takes the largest step as the smaller of the print step and a fiftieth of the run, so every
+read advanced by 0.5 ns at most, about two time points a nanosecond even between the phase edges. A read
+of row 0 at tt (gain code 8, offset code 7, Csol 80 fF, extracted core) with a largest step of:
+
+| largest step | time points | analysis (s) | reading (mV) | hold before the edge (V) |
+|---|---|---|---|---|
+| 0.5 ns | 1214 | 73.0 | 119.893 | 0.28760 |
+| 1 ns | 856 | 48.7 | 119.787 | 0.28764 |
+| 2 ns | 697 | 42.4 | 119.605 | 0.28755 |
+| 5 ns | 624 | 40.9 | 119.189 | 0.28804 |
+
+The reads now run with a largest step of 1 ns, which costs a third less and moves a reading by 0.1 mV
+(0.09%). Longer steps move the reading by more than the trim's resolution. The block runs of the model
+bench take the same step.
