@@ -13,8 +13,9 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES) pixel_core))
 
 SETUP := build/.python
 LAYOUT := build/layout/pixel_core.gds
+EXTRACTED := build/extracted/pixel_core_merged.spice
 
-.PHONY: all netlists layout sim trim test logic review crossings offset-sweep mismatch flow flow_plot model-tables model-params model-scan results datasheet-plots clean
+.PHONY: all netlists layout extracted sim trim test logic review crossings offset-sweep mismatch flow flow_plot model-tables model-params model-scan results datasheet-plots clean
 all: netlists
 
 $(SETUP): requirements.txt
@@ -53,10 +54,18 @@ $(LAYOUT): layout/pixel_core.tcl
 	@grep 'drc errors' build/layout/magic.log
 	@test -f $@
 
-sim: $(SETUP) netlists $(LAYOUT)
+# the drawn core as the channel's benches simulate it: Magic's extraction from signoff, each
+# transistor's fingers merged into one instance of as many fingers
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) build/xschem/pixel_core.spice errcap/fingers.py
+	signoff extract signoff/pixel_core.toml pixel_core
+	$(PYTHON) -m errcap.fingers build/extracted/pixel_core.spice $@
+
+sim: $(SETUP) netlists $(EXTRACTED)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-trim: $(SETUP) netlists $(LAYOUT)
+trim: $(SETUP) netlists $(EXTRACTED)
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 test: $(SETUP) netlists
@@ -67,19 +76,19 @@ logic:
 	SIGNOFF_DIR=build/logic $(PYTHON) -m errcap.logic
 
 # design-review runs at the three corners, written to doc/review_results.rst
-review: $(SETUP) netlists $(LAYOUT)
+review: $(SETUP) netlists $(EXTRACTED)
 	$(PYTHON) scripts/review.py review
 
 # the start level over every offset code at the three corners, written to doc/offset_sweep.rst
-offset-sweep: $(SETUP) netlists $(LAYOUT)
+offset-sweep: $(SETUP) netlists $(EXTRACTED)
 	$(PYTHON) scripts/review.py offset
 
 # the mismatch bench over twelve samples of another draw, written to doc/mismatch.rst
-mismatch: $(SETUP) netlists $(LAYOUT)
+mismatch: $(SETUP) netlists $(EXTRACTED)
 	$(PYTHON) scripts/mismatch.py 12 2
 
 # each block's shortest bench and the trim at the crossings of the ranges, written to doc/crossings.rst
-crossings: $(SETUP) netlists $(LAYOUT)
+crossings: $(SETUP) netlists $(EXTRACTED)
 	$(PYTHON) scripts/review.py crossings
 
 # the sequencer through the stock OpenROAD flow into build/flow, timed at the slow and fast corners
@@ -93,15 +102,15 @@ flow_plot:
 
 # the real-number model's 16 by 16 code tables at the three corners, written to doc/model_tables.rst; the
 # model bench is run into build/model/CORNER unless a run is already there
-model-tables: $(SETUP) netlists $(LAYOUT)
+model-tables: $(SETUP) netlists $(EXTRACTED)
 	$(PYTHON) scripts/model_runs.py tables
 
 # the typical corner's fitted parameters for the logic bench, written to model/params_tt.txt
-model-params: $(SETUP) netlists $(LAYOUT)
+model-params: $(SETUP) netlists $(EXTRACTED)
 	$(PYTHON) scripts/model_runs.py params
 
 # a 32-row column scan of the model at each corner's trimmed codes, written to doc/model_scan.rst
-model-scan: $(SETUP) netlists $(LAYOUT)
+model-scan: $(SETUP) netlists $(EXTRACTED)
 	$(PYTHON) scripts/model_runs.py scan
 # README and datasheet results tables from the last signoff run
 results:
