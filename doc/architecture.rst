@@ -42,10 +42,10 @@ inner nets of instance x named x_net as an extraction would name them.
      - class-AB inverter: nfet_01v8_lvt input driven from ``in``, pfet_01v8 input whose gate ``gp`` is coupled to ``in`` by a 24 U MIM and set to vbpix during reset; nfet_01v8_lvt and pfet_01v8 cascodes (L 0.5) with drains on col; reset transmission gate from in to rs, which pixel_core ties to col, so that a bench can break the reset loop; row-select switches tie the cascode gates to vcn and vcp when selected and to vss and vdd when idle
      - in, col, rst_row, rst_row_b, sel, sel_b, vcn, vcp, vbpix, vdd, vss, rs
    * - gain_trim
-     - Cf0 (two MIMs of 3.08 um, about 42 fF, centred with the 3.5 fF of drawn wiring from in and fb to col) from in to the pixel node fb; four units from in to fb or vss, built from a gain unit Ug of 1.33 um (LSB of two Ug in series, then 1, 2 and 4 Ug); the connect gate from fb to col (con); the reset gate from fb to vfb (rst_row)
+     - Cf0 (two MIMs of 3.13 um, 46.4 fF at tt with the drawn wiring from in and fb to col) from in to the pixel node fb; four binary bits from in to fb or vss, built from a gain unit Ug of 1.24 um (bit 0 two cells of 1.31 um in series, then 1, 2 and 4 Ug); the connect gate from fb to col (con); the reset gate from fb to vfb (rst_row)
      - in, fb, col, con, con_b, g[3:0], g_b[3:0], rst_row, rst_row_b, vfb, vdd, vss
    * - offset_trim
-     - four binary units on in (LSB of two U in series, then 1, 2 and 4 U), each plate with an nfet switch to vaux (up) and one to vss (dn)
+     - four binary bits on in, built from an offset unit of 1.19 um (bit 0 two cells of 1.26 um in series, then 1, 2 and 4 units), each plate with an nfet switch to vaux (up) and one to vss (dn)
      - in, up[3:0], dn[3:0], rst_row, vaux, vss
    * - row_driver
      - 24 transistors: sel and its complement, rst_row = rst and sel, con = sel and not rst, with con waiting for a delayed copy of rst_row to fall. At the start of reset, con falls and rst_row rises through two gates each, and they overlap by 0.35 to 0.49 ns (review drivers); the overlap ties fb to vfb and col for that time within the 40 ns reset, and the second read of the channel and trim benches runs through it
@@ -66,7 +66,7 @@ inner nets of instance x named x_net as an extraction would name them.
      - nfet diode for the bench current (vbn), pfet diode (vbp), cascode gate voltages vcn (an lvt diode of the ncascode's type) and vcp (a long pfet diode), each at 10 uA so that they recover within a reset after a row change and each with about 0.5 pF of MOS capacitance against noise, the pixel pfet bias vbpix (a replica of the pixel input pfet at 1/24 of its width), and vfb, a diode-connected replica of the follower at one eighth of its current with its source on vref
      - ibias, vref, vbp, vcn, vcp, vbpix, vfb, vdd, vss
    * - refcaps
-     - 25 fF (7 U) and 125 fF (35 U) from exc to the inputs of rows 30 and 31, and the 35 U scribe-line monitor
+     - 25 fF (7 U) and 125 fF (35 U) from exc to the inputs of rows 30 and 31, and the 35 U scribe-line monitor, each unit an instance of its own as it is drawn, so that each takes its own mismatch
      - exc, in30, in31, mon_top, mon_bot
 
 An idle pixel draws no current: its cascode gates sit at the rails, its feedback node is cut from the column
@@ -86,13 +86,16 @@ the window of 2.25 to 3.75 mV/fF that the untrimmed function must meet. Cf0 is t
 (3.08 um, 20.8 fF each at tt), which move by about +18% and -16%.
 
 The gain code must then cover the spread of the feedback capacitor that the target needs, relative to
-Cf0, over every process and capacitor corner and their crossings: the trim bench needs 57.4 to 60.0 fF
-(ff to ss), which is a ratio of 1.48 between ff with the capacitors high and ss with them low. The gain
-units are therefore built from their own cell Ug of 1.33 um (4.38 fF at tt), whose LSB of 2.19 fF lets 13
-steps span that ratio, so that no corner, crossing or mismatch sample needs code 0 or 15. The step at the
-trimmed code is 2.9% of Cf at the capacitor-low corner, 3.7% at tt and 4.6% at the capacitor-high
-corner, because the units move more than Cf0. It cannot be smaller with four bits and this spread, so the
-quantisation of the gain trim alone can leave up to 2.3% at the capacitor-high corner.
+Cf0, over every process and capacitor corner and their crossings. The trim bench needs about 58 to 61.5 fF,
+a ratio of about 1.45 to Cf0 between the capacitor-high and capacitor-low corners. Both trim arrays are
+binary: each bit is one, two or four cells of its own unit, and bit 0 is two slightly larger cells in
+series, sized with the wiring of their series node so that bit 0 is half of bit 1. The gain unit Ug
+(1.24 um) gives an LSB of 2.09 fF at tt, 4.5% of Cf0, so that code 15 over code 0 stays above 1.6 at the
+capacitor-low corner, where the units shrink more than Cf0, and the corners need codes 2 to 11. Every step
+is then 4.2 to 4.8% of Cf at code 0 and falls to 2.6 to 2.9% at code 15. No 4-bit array can keep every step
+within 3% and span 1.6, because fifteen steps of 3% span only 1.03^15 = 1.558, so the quantisation of the
+gain trim can leave up to 2.4% at the lowest codes. The offset unit (1.19 um) gives an offset LSB of
+1.95 fF at tt, a start-level step of about 17 mV at the nominal gain code.
 
 Operation
 ---------
@@ -149,19 +152,26 @@ Trim
 ----
 
 The gain and the start level are trimmed per column, in that order, because the offset step scales with
-Cf. The tester reads the scribe-line monitor (35 U) with its capacitance meter, reads the two reference
-pixels at nominal codes (gain 8, offset 7), computes the gain code, sets it and reads the references again.
-It reads the neighbouring code as well when the error exceeds 0.4 of the predicted step, and keeps the
-closer of the two. The target carries the electrode's series compression,
-Csol over (1 + Csol / 5 pF), which lowers the best-fit slope over 10 to 150 fF by 3.1%. The tester then
-reads the start level at offset codes 0 and 6 (a read with the excitation stopped), sets the nearest code
-and reads again, taking the neighbour when it lands closer. It sees the start level only through the
-buffer, in a read with the excitation stopped, where a hold that starts a normal read at 0.30 V reads
-within about 10 mV of 0.30 V (the read pedestal and charge sharing with the precharged buffer input,
-against the residue of the excitation's rising edge in reset), so it aims the output at 0.30 V. A
-computed code outside 0 to 15, or a reading outside its window, fails
-the trim with an error and sets nothing. The trim runs once for each process corner at 1.80 V and 27 C;
-its codes are then frozen while the supply and temperature move to the corner's own.
+Cf. The nominal codes (gain 6, offset 5) are the codes that the trim sets at tt. The tester reads the
+scribe-line monitor (35 U) with its capacitance meter, then reads the two reference pixels and, as the
+next row of the same scan, the sensing row 0, at nominal codes. It computes the gain code from the
+reference slope and the design's Cf0 and LSB in unit cells, and when the code is not the nominal one it
+sets it and reads the same scan again to verify. It reads the neighbouring code as well when the error
+exceeds 0.4 of the predicted step, and keeps the closer of the two. The target carries the electrode's
+series compression, Csol over (1 + Csol / 5 pF), which lowers the best-fit slope over 10 to 150 fF by
+3.1%.
+
+The sensing row's read in that scan is a start-level read: the excitation rises in reset as in every read
+but skips the measured read's falling edge, so the signal hold keeps the start level with the rising
+edge's residue in it, and the output reads it. The hold goes on tracking the solution resistance's drift
+until it closes at 112.5 ns, so the held output lies 9 to 15 mV below the level that the hold has just
+before the falling edge of a running read, which the rows judge; the tester aims the held output 11.6 mV
+below 0.30 V. It takes the offset code from that read and the step (the offset LSB's charge from vaux
+over Cf, through the path gain, both from the verified reference slope and the monitor), and when the
+code is not the nominal one it reads again at that code, and at its neighbour when the read misses by
+more than half a step. A computed code outside 0 to 15, or a reading outside its window, fails the trim
+with an error and sets nothing. The trim runs once for each process corner at 1.80 V and 27 C; its codes
+are then frozen while the supply and temperature move to the corner's own.
 
 Sensitivity is the best-fit slope of the reading against Csol over 10, 45, 80, 115 and 150 fF, and
 linearity is the largest deviation from that line as a share of the reading span.
@@ -192,11 +202,12 @@ noise at the output      the two samples of the tracking path and the two buffer
                          of both holds and the kT/C of the buffer input's precharge shared with the hold
                          it reads, twice, at most 0.6 mV; for white noise the difference counts each path
                          twice
-sensitivity error        gain-trim quantisation up to 1.5% at the capacitor-low corner and 2.3% at the
-                         capacitor-high corner, references against monitor 0.3%, reference against sensing
-                         pixel 0.3%, drift from the trim conditions and linearity 0.4%
+sensitivity error        gain-trim quantisation up to half a step, 2.4% at code 0 and 1.4% at code 15,
+                         references against monitor 0.3%, reference against sensing pixel 0.3%, drift from
+                         the trim conditions and linearity 0.4%
 simulation               one full-channel read at most 90 s on one thread, trim bench at most 15 min a
-                         corner, CI at most 30 min on 8 cores
+                         corner, CI at most 100 min of CPU in all and 30 min on 8 cores, so that a 2-core
+                         machine runs it within an hour and the impedance-spectroscopy mode has 20 min
 =======================  ===================================================================================
 
 Benches
@@ -207,13 +218,15 @@ bench         kind                     runs                                     
 ============  =======================  =========================================================  =============================================
 channel       command, one deck a      the sequencer in Icarus reads row 0, then the measured     raw_sens_mv_per_ff, settle_ns, idd_ua and
               Csol (errcap.channel)    row 1, at nominal codes, Csol 150 and 10 fF                each block's share
-trim          command (make trim)      monitor, reference reads (rows 30 and 31 in one scan),     sens_mv_per_ff, inl_pct_fs, start_v,
-                                       codes, verify, five Csol reads at the corner's supply      start_untrimmed_v (interpolated from the
-                                       and temperature                                            reads at offset codes 0 and 6), codes
-mismatch      command                  gain trim on the sample's own reference pixels, then the   sens_mv_per_ff (end points), reference_error_pct,
-                                       sensing pixel at Csol 10 and 150 fF, per mismatch sample   gain_code
-offset        command                  start level at offset codes 0 and 6, the                   start_v, start_untrimmed_v
-                                       computed code and its neighbour, per mismatch sample
+trim          command (make trim)      monitor, rows 30, 31 and a held read of row 0 in one       sens_mv_per_ff, inl_pct_fs, start_v,
+                                       scan at nominal codes, the same at the gain code, a held   start_untrimmed_v (row 0's hold before the
+                                       read at the offset code, then rows 0 to 4 on Csol 10 to    edge at the trimmed gain and nominal offset
+                                       150 fF in one scan at the corner's supply and temperature  code), codes, simulations
+mismatch      command                  gain trim on the sample's own reference pixels with row 0  sens_mv_per_ff (end points), reference_error_pct,
+                                       at 10 fF in their scan, then row 0 at 150 fF, per          gain_code, simulations
+                                       mismatch sample
+offset        command                  held read of row 0 at nominal codes, the computed code     start_v, start_untrimmed_v, offset_code,
+                                       and its neighbour if needed, per mismatch sample           simulations
 noise         deck and Python post     .noise of the tracking path at fol (filtered into the      out_mv_rms, with its parts
                                        hold) and of one buffer read at out, kT/C of both holds
 buffer        deck                     450 mV read from hold to hold into 2 pF, repeat read,      settle_ns, pm_deg
@@ -293,15 +306,16 @@ the deck once for each Csol.
 Every measured read follows the selection of the row before it in scan order, because the woken pixel's
 cascode gates take their charge from the shared bias lines at the start of its reset. The channel bench
 reads row 0 in full before the measured row 1, because a scan of the sequencer starts at row 0. In the
-tester's runs the row before the measured one (row 31 before row 0) is selected for the 200 ns after
-power-up, in which the bias settles, but not read; a full read there changed the trimmed reference slope
-by 0.27% at tt and doubled the run's CPU time. A bench read therefore comes within 0.5 us of power-up,
+tester's runs the row before the first measured one (row 29 before row 30, row 31 before row 0) is
+selected for the 200 ns after power-up, in which the bias settles, but not read; a full read there changed
+the trimmed reference slope by 0.27% at tt and doubled the run's CPU time. Further rows of a scan follow
+the read of the row before them, as in operation. A bench read therefore comes within 1.5 us of power-up,
 while in a running array an idle input holds the trip point of its last reset and Rsol has long since let
-Csol settle (50 us through the two 10 pF capacitors). The benches therefore start the measured input (and
-in the channel bench also row 0's) at 0.6 V, a typical trip point. Started at 0 V, about 0.4 V would stay
-across Csol after the first reset, and Rsol would feed 40 nA into the virtual ground through the read,
-which adds 40 mV to every reading and lowers the sensing pixel's slope by 0.9% against its references, an
-error that a running array does not have.
+Csol settle (50 us through the two 10 pF capacitors). The tester's benches therefore start every sensing
+input at 0.6 V, a typical trip point, and the channel bench the inputs of the rows it reads. Started at
+0 V, about 0.4 V would stay across Csol after the first reset, and Rsol would feed 40 nA into the virtual
+ground through the read, which adds 40 mV to every reading and lowers the sensing pixel's slope by 0.9%
+against its references, an error that a running array does not have.
 
 Pixel core layout
 -----------------
@@ -314,19 +328,22 @@ writes build/layout/pixel_core.gds, and signoff/pixel_core.toml judges the drawn
 .. image:: pixel_core_layout.png
 
 The trim array fills the right half of the cell. It holds 8 by 5 sites at a pitch of 2.81 by 3.08 um, with
-the gain block of 3 by 3 units of 1.33 um on the left and the offset block of 3 by 3 units of 1.17 um
-mirrored on the right, 0.73 um further apart than the site pitch. Each block is in common centroid (bit 3
-at the corners, bit 2 beside the centre, bit 1 in the centre, the series pair of bit 0 above and below it).
-Every site carries a bottom plate of the gain unit's size, and a 1.17 um unit is centred on its plate, so
-the two blocks mirror each other exactly. A ring of dummy units with both plates on vss surrounds the
-array. The trim switches sit in three rows under the array, among the row lines.
+the gain block of 3 by 3 cells on the left and the offset block of 3 by 3 cells mirrored on the right,
+0.73 um further apart than the site pitch. Each block is in common centroid (bit 3 at the corners, bit 2
+beside the centre, bit 1 in the centre, the series pair of bit 0 above and below it). Every site carries a
+bottom plate of 1.33 um, and each cell is centred on its plate, so the two blocks mirror each other
+exactly. Every unit with its top plate on in reaches in by the same metal4 stub into the band above its
+row, so that the wiring from in to each plate node follows its unit count (0.27 to 0.31 fF a unit). The
+upper cell of each bit-0 pair has its top plate on the series node, which runs on metal4 down the gap
+beside the centre column to the lower cell's bottom plate and on its own metal2 line to its reset switch,
+clear of the code lines. A ring of dummy units with both plates on vss surrounds the array. The trim
+switches sit in three rows under the array, among the row lines.
 
 The integrator fills the left half. C1 (24 units of 1.17 um in 4 columns and 6 rows) lies over the input
-pfet at the top left, and Cf0 (two MIMs of 3.08 um, side by side) lies at the top, above the pfet cascode.
+pfet at the top left, and Cf0 (two MIMs of 3.13 um, side by side) lies at the top, above the pfet cascode.
 The input pfet MP1 and its cascode MP2 share one row and one well, with taps along its top edge. Below it,
 the input nfet MN1 and its cascode MN2 stand to the right, and the row of small switches (the gp reset and
-the cascode gate selects) stands to the left. The side of Cf0 is one variable of the script; Magic's DRC also reads zero errors with sides of
-2.98 and 3.18 um (KLayout's deck was not run at those sides).
+the cascode gate selects) stands to the left. The side of Cf0 is one variable of the script.
 
 col crosses the cell as one metal2 line from the bottom edge to the top edge at x = 20.30 um, between the
 integrator and the array. The drains of MP2 and MN2 strap straight onto it. The reset gates of in and fb
@@ -355,24 +372,28 @@ capacitance below.
 =========  ===========  ===============================================================
 net        wiring (fF)  largest parts (fF)
 =========  ===========  ===============================================================
-col        9.94         xp 2.36, gpc 1.69, fb 1.50, vss 1.39, vdd 0.74, in 0.66
-in         26.85        gp 7.64, vss 6.81, fb 2.76
-fb         17.01        vss 4.25, in 2.76, g3 1.86, col 1.50
-all nets   248.32
+col        9.94         xp 2.36, gpc 1.69, fb 1.49, vss 1.39
+in         29.09        vss 8.08, gp 7.64, fb 2.67, p3 1.10
+fb         16.86        vss 4.23, in 2.67, g3 1.87, col 1.49
+mid        4.08         in 1.03, vss 0.76, p0 0.62, g_b2 0.49
+all nets   250.31
 =========  ===========  ===============================================================
 
 Every fF on col in an idle pixel adds about 31 fF to the column. Most of what remains on col is coupling
 inside the fingers of the cascodes (to xp and gpc) and of the connect gate (to fb). The bench
-benches/pixel.sp measures the feedback capacitance from in to col on the extracted core at gain codes 0
-and 15, and the row gain_trim_range of signoff/pixel_core.toml holds their ratio.
+benches/pixel.sp reads by AC, on the extracted core, the feedback capacitance from in to col at every
+gain code and the capacitance from vaux into in at every offset code, and signoff/pixel_core.toml holds
+the gain range, each bit's error against its binary weight, the largest gain step and the offset
+array's largest step error at the three corners (signoff sim of the pixel bench, extracted layout).
 
-=======  ==============  ===============  ===================
-corner   code 0 (fF)     code 15 (fF)     ratio
-=======  ==============  ===============  ===================
-tt       48.65           83.37            1.714
-slow     56.74           100.05           1.763
-fast     41.43           68.94            1.664
-=======  ==============  ===============  ===================
+=======  ===========  ============  =====  ========  =============  ================  ========  ===========
+corner   code 0 (fF)  code 15 (fF)  range  LSB (fF)  bit error (%)  largest step (%)  offset    offset step
+                                                                                      LSB (fF)  error (LSB)
+=======  ===========  ============  =====  ========  =============  ================  ========  ===========
+tt       46.43        77.82         1.676  2.093     0.72           4.50              1.953     0.057
+slow     54.21        93.51         1.725  2.620     0.60           4.84              2.454     0.049
+fast     39.51        64.29         1.627  1.652     0.87           4.17              1.536     0.073
+=======  ===========  ============  =====  ========  =============  ================  ========  ===========
 
 Sequencer flow
 --------------

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who read only the requirements and the plan, and
 again after the architecture changed (the rows marked R). A second reading of the plan found the cases
 marked S. A review of the first cut's netlists, benches and waveforms, with extra runs at cases the
-project did not run, found the cases marked D. Every case below was worked in numbers; the last column
-names the run that shows the fix.
+project did not run, found the cases marked D. A review of the signed-off design, which reran its benches
+at corners and mismatch draws that the project does not run and read both trim arrays code by code, found
+the cases marked V. Every case below was worked in numbers; the last column names the run that shows the
+fix.
 Results of the review runs are in ``doc/review_results.rst`` (``make review``); locked rows are run by
 ``signoff run``.
 
@@ -347,3 +349,53 @@ breaks.
      - No change: every read in operation starts from the precharge, and the bench reads the far hold after
        the near one through that precharge, as the channel does. The row is held on that sequence.
      - buffer bench settle_ns.
+   * - V1
+     - The gain-trim array was not binary. The pixel bench's read of Cf at every code of the drawn core
+       gave bit weights of 1.74, 4.89, 9.43 and 18.66 fF at tt, the series-pair LSB at 65 to 75% of its
+       binary weight, and steps of up to 6.6 to 6.9% of Cf; a target inside such a step kept up to 2.8% of
+       the 3% window, and the slow corner read 1.9% low after the trim.
+     - serious
+     - Each bit is one, two or four cells of one gain unit (1.24 um), every unit reaches in by the same
+       metal4 stub, and the series node of bit 0 runs clear of the code lines, with its two cells (1.31 um)
+       sized so that bit 0 is half of bit 1 (doc/notes/trim-array-binary.md). Every bit is within 0.6 to
+       0.9% of its binary weight at the three corners, and the trim now reads 2.994 to 3.007 mV/fF. The
+       largest step stays at 4.2 to 4.8% of Cf, at code 0: fifteen steps of at most 3% span at most
+       1.03^15 = 1.558, so no 4-bit array meets that aim and the range row (1.6) together, and the step row
+       stands in signoff/pending with its best figure.
+     - pixel bench rows gain_trim_binary, gain_trim_step and gain_trim_range (signoff/pixel_core.toml,
+       three corners); trim bench (signoff run).
+   * - V2
+     - The offset array was not binary either: start-level steps of 5.2 to 27.3 mV at tt, so the trim could
+       leave 13.7 mV. The trim also aimed at a start level read with the excitation stopped, which lies 5.5
+       to 9.1 mV above the hold that the rows judge, by a different amount at each corner.
+     - moderate
+     - The offset array is built as the gain array (unit 1.19 um, bit-0 cells 1.26 um), its steps now
+       within 0.07 LSB in capacitance. The trim reads the start level with the falling edge held, so that
+       the rising edge's residue is in it, and aims 11.6 mV low for the solution resistance's drift until
+       the hold closes (doc/notes/start-level-aim.md). It takes the code from one read at the nominal code
+       and the step, and verifies it.
+     - pixel bench row offset_trim_dnl; ``make offset-sweep`` (doc/offset_sweep.rst, steps within 0.24 to
+       0.36 of a step at the three corners); trim and offset benches (signoff run).
+   * - V3
+     - The raw sensitivity was centred low: the nominal gain code 8 read 2.79 mV/fF at tt, where the trim
+       picks code 6, and ff at 1.89 V and 0 C with the capacitors high read 2.32 mV/fF, 3% above the
+       function rows' floor.
+     - moderate
+     - The nominal codes are the codes that the trim sets at tt (gain 6, offset 5), so the untrimmed channel
+       reads about 3.0 mV/fF at tt.
+     - channel bench rows function_typical and function (signoff run).
+   * - V4
+     - The references and the monitor were kit capacitors with MF copies, which share one mismatch draw,
+       so each took the mismatch of one unit cell, about six times too much for 35 units.
+     - moderate
+     - Each unit cell of the references, the monitor and the trim arrays is an instance of its own, as it is
+       drawn.
+     - mismatch bench (signoff run); ``make mismatch`` (doc/mismatch.rst, reference errors 0.18 to 1.0%
+       against -0.45 to 1.25% before).
+   * - V5
+     - The README's first command failed on a fresh clone: ``make trim`` stopped because the drawn core that
+       the configuration simulates had not been built.
+     - serious
+     - The layout is a file target of its Magic script and the benches' extraction a file target of the
+       layout, and every target that simulates depends on them.
+     - ``make trim`` and ``make test`` on a fresh clone with an empty HOME.
