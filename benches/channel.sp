@@ -4,7 +4,6 @@ errcap channel, a read of row 0 then the measured read of row 1 from the sequenc
 .include $ROOT/spice/column.sp
 .include $ROOT/spice/channel.sp
 .include $ROOT/benches/array.sp
-.param selected_row=1
 
 * the sequencer in Icarus, built by make netlists; the clock edge at 5 ns takes the reset, so row 0
 * is read from 10 ns, with the power-up, and row 1 from 210 ns
@@ -96,6 +95,7 @@ set xtrtol=7
 * the deck once for 150 fF and once for 10 fF.
 save v(xchannel.xhsig.hold) v(out) i(vvdd) i(vcolumn_supply) i(vread_supply) i(vbuffer_supply) i(vbias_supply)
 tran 0.5n 422n uic
+rusage all
 wrdata channel.txt v(xchannel.xhsig.hold) v(out) i(vvdd) i(vcolumn_supply) i(vread_supply) i(vbuffer_supply) i(vbias_supply)
 .endc
 .end

@@ -24,7 +24,7 @@ def deck(header, netlist, csol):
     title, _, body = DECK.read_text().replace("$ROOT", str(ROOT)).partition("\n")
     if body.count("\n.control") != 1:
         raise ChannelError(f"{DECK.name} has no single .control section")
-    body = body.replace("\n.control", f"\n.param csol={csol}\n\n.control")
+    body = body.replace("\n.control", f"\n.param csol_row1={csol}\n\n.control")
     return "\n".join([title, header.rstrip("\n"), f".include {netlist}", body])
 
 

@@ -10,8 +10,8 @@ def test_deck_takes_the_run_csol_ahead_of_the_control_section():
     assert lines[1:4] == [".temp 27", ".param vdd=1.8", ".include cells.spice"]
     assert "$ROOT" not in text
     assert f'sim_args=["{ROOT}/build/seq_cosim"]' in text
-    assert text.index(".param csol=10f") < text.index("\n.control")
-    assert text.count(".param csol=10f") == 1
+    assert text.index(".param csol_row1=10f") < text.index("\n.control")
+    assert text.count(".param csol_row1=10f") == 1
 
 
 def test_a_cosimulation_that_did_not_start_fails_the_run():
