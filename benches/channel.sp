@@ -1,4 +1,4 @@
-errcap channel, a read of row 0 then the measured read of row 1 from the sequencer under a 10 MHz excitation, one Csol a run
+errcap channel, a read of row 0 then the measured reads of rows 1 (Csol 150 fF) and 2 (Csol 10 fF) from the sequencer under a 10 MHz excitation
 .include $ROOT/benches/electrode.sp
 .include $ROOT/benches/supplies.sp
 .include $ROOT/spice/column.sp
@@ -6,7 +6,7 @@ errcap channel, a read of row 0 then the measured read of row 1 from the sequenc
 .include $ROOT/benches/array.sp
 
 * the sequencer in Icarus, built by make netlists; the clock edge at 5 ns takes the reset, so row 0
-* is read from 10 ns, with the power-up, and row 1 from 210 ns
+* is read from 10 ns, with the power-up, row 1 from 210 ns and row 2 from 410 ns
 .param first_read=10n
 vclock clock 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 2.3n 5n)
 vreset reset 0 pwl(0 {vdd} 7.4n {vdd} 7.6n 0)
@@ -75,9 +75,9 @@ rsel29 sel29_pin sel29 1k
 rsel30 sel30_pin sel30 1k
 rsel31 sel31_pin sel31 1k
 
-* Both read inputs start at a typical trip point. In a running array an idle input holds the trip
+* Every read input starts at a typical trip point. In a running array an idle input holds the trip
 * point of its last reset, and Rsol has long since emptied Csol.
-.ic v(el0)=0.6 v(el1)=0.6
+.ic v(el0)=0.6 v(el1)=0.6 v(el2)=0.6
 
 * the run starts from power-up with the supply ramp; the read of row 0 settles the bias and the holds
 .option klu
@@ -91,10 +91,10 @@ set wr_vecnames
 * control of the benches that run their own phase sources
 set xtrtol=7
 
-* The Icarus shim cannot restart after a reset, so a run holds one Csol and errcap.channel runs
-* the deck once for 150 fF and once for 10 fF.
+* errcap.channel sets the Csol of rows 1 and 2, so both are read in one co-simulation. The Icarus shim
+* cannot restart after a reset, so a second Csol in the same row would need a second ngspice process.
 save v(xchannel.xhsig.hold) v(out) i(vvdd) i(vcolumn_supply) i(vread_supply) i(vbuffer_supply) i(vbias_supply)
-tran 0.5n 422n uic
+tran 0.5n 622n uic
 rusage all
 wrdata channel.txt v(xchannel.xhsig.hold) v(out) i(vvdd) i(vcolumn_supply) i(vread_supply) i(vbuffer_supply) i(vbias_supply)
 .endc

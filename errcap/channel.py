@@ -8,7 +8,7 @@ from errcap import channel_post
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "channel.sp"
-RUNS = {"150": "150f", "10": "10f"}
+READS = {channel_post.HIGH_ROW: channel_post.CSOL_HIGH, channel_post.LOW_ROW: channel_post.CSOL_LOW}
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 
 # A co-simulation that fails to start leaves every phase low and ngspice carries on with a warning,
@@ -20,29 +20,25 @@ class ChannelError(Exception):
     pass
 
 
-def deck(header, netlist, csol):
+def deck(header, netlist):
     title, _, body = DECK.read_text().replace("$ROOT", str(ROOT)).partition("\n")
     if body.count("\n.control") != 1:
         raise ChannelError(f"{DECK.name} has no single .control section")
-    body = body.replace("\n.control", f"\n.param csol_row1={csol}\n\n.control")
+    electrodes = " ".join(f"csol_row{row}={csol * 1e15:g}f" for row, csol in READS.items())
+    body = body.replace("\n.control", f"\n.param {electrodes}\n\n.control")
     return "\n".join([title, header.rstrip("\n"), f".include {netlist}", body])
 
 
 def simulate(folder, header, netlist):
     (folder / ".spiceinit").write_text(SPICEINIT)
-
-    # The Icarus shim cannot start a second simulation in one ngspice process, so each Csol is a
-    # process of its own.
-    for name, csol in RUNS.items():
-        path = folder / f"channel_{name}.sp"
-        path.write_text(deck(header, netlist, csol))
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (folder / f"channel_{name}.log").write_text(log)
-        problems = [line.strip() for line in log.splitlines() if PROBLEM.match(line)]
-        if result.returncode != 0 or problems:
-            raise ChannelError(f"{path.name}: ngspice exit {result.returncode}; {'; '.join(problems[:3])}")
-        (folder / "channel.txt").replace(folder / f"channel_{name}.txt")
+    path = folder / "channel.sp"
+    path.write_text(deck(header, netlist))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "channel.log").write_text(log)
+    problems = [line.strip() for line in log.splitlines() if PROBLEM.match(line)]
+    if result.returncode != 0 or problems:
+        raise ChannelError(f"{path.name}: ngspice exit {result.returncode}; {'; '.join(problems[:3])}")
 
 
 def main():

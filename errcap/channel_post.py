@@ -6,50 +6,58 @@ import numpy as np
 
 from errcap import timing
 from errcap.settling import settle_time
-from errcap.waveform import mean_over, read_wrdata, value_at
+from errcap.waveform import WaveformError, mean_over, read_wrdata, value_at
 
-CSOL_HIGH = 150e-15
-CSOL_LOW = 10e-15
+HOLD = "v(xchannel.xhsig.hold)"
 SUPPLIES = {"column": "i(vcolumn_supply)", "read": "i(vread_supply)", "buffer": "i(vbuffer_supply)",
             "bias": "i(vbias_supply)"}
-COLUMNS = ["v(xchannel.xhsig.hold)", "v(out)", "i(vvdd)", *SUPPLIES.values()]
+COLUMNS = [HOLD, "v(out)", "i(vvdd)", *SUPPLIES.values()]
 
-# the sequencer's first read, of row 0, starts on the second clock edge, one period after the edge
-# that takes the reset; the measured read of row 1 is the second
+# The sequencer's first read, of row 0, starts on the second clock edge, one period after the edge
+# that takes the reset. A scan reads row N as read N, so the two measured rows are reads 1 and 2.
 FIRST_READ = 10e-9
-READ_INDEX = 1
+CSOL_HIGH = 150e-15
+CSOL_LOW = 10e-15
+HIGH_ROW = 1
+LOW_ROW = 2
 
 
-def reading(waves):
-    at_reference, at_signal = timing.reading_times(READ_INDEX, FIRST_READ)
+def reading(waves, row):
+    at_reference, at_signal = timing.reading_times(row, FIRST_READ)
     out = waves["v(out)"]
     return value_at(waves["time"], out, at_signal) - value_at(waves["time"], out, at_reference)
 
 
-def on_common_time(high, low):
-    start = max(high["time"][0], low["time"][0])
-    stop = min(high["time"][-1], low["time"][-1])
-    time = np.union1d(high["time"], low["time"])
-    time = time[(time >= start) & (time <= stop)]
-    hold = "v(xchannel.xhsig.hold)"
-    return time, np.interp(time, high["time"], high[hold]), np.interp(time, low["time"], low[hold])
+# the other read is moved back by whole read periods onto the first one's time base
+def aligned_holds(waves, row, other_row, start, stop):
+    time = waves["time"]
+    shift = (other_row - row) * timing.READ
+    if start < time[0] or stop + shift > time[-1]:
+        raise WaveformError(
+            f"waveform covers {time[0]:.6g} to {time[-1]:.6g} s, the reads of rows {row} and {other_row} "
+            f"need {start:.6g} to {stop + shift:.6g} s (truncated run?)")
+
+    own = time[(time > start) & (time < stop)]
+    other = time[(time > start + shift) & (time < stop + shift)] - shift
+    grid = np.unique(np.concatenate(([start], own, other, [stop])))
+    return grid, np.interp(grid, time, waves[HOLD]), np.interp(grid + shift, time, waves[HOLD])
 
 
 def main(folder):
-    high = read_wrdata(folder / "channel_150.txt", COLUMNS[:])
-    low = read_wrdata(folder / "channel_10.txt", COLUMNS[:])
+    waves = read_wrdata(folder / "channel.txt", COLUMNS)
 
-    sensitivity = (reading(high) - reading(low)) / (CSOL_HIGH - CSOL_LOW)
+    sensitivity = (reading(waves, HIGH_ROW) - reading(waves, LOW_ROW)) / (CSOL_HIGH - CSOL_LOW)
 
-    edge = timing.excitation_edge(READ_INDEX, FIRST_READ)
-    opens = timing.hold_opens(READ_INDEX, FIRST_READ)
-    time, hold_high, hold_low = on_common_time(high, low)
+    edge = timing.excitation_edge(HIGH_ROW, FIRST_READ)
+    opens = timing.hold_opens(HIGH_ROW, FIRST_READ)
+    time, hold_high, hold_low = aligned_holds(waves, HIGH_ROW, LOW_ROW, edge, opens)
     settle = settle_time(time, hold_high, hold_low, edge, opens)
 
-    start = timing.read_start(READ_INDEX, FIRST_READ)
-    supply = -mean_over(high["time"], high["i(vvdd)"], start, start + timing.READ)
+    # supply figures from the 150 fF read
+    start = timing.read_start(HIGH_ROW, FIRST_READ)
+    supply = -mean_over(waves["time"], waves["i(vvdd)"], start, start + timing.READ)
     # each meter runs from the supply into its block, so its current is positive
-    shares = {block: mean_over(high["time"], high[meter], start, start + timing.READ)
+    shares = {block: mean_over(waves["time"], waves[meter], start, start + timing.READ)
               for block, meter in SUPPLIES.items()}
 
     print(f"raw_sens_mv_per_ff = {sensitivity * 1e3 / 1e15:.4f}")

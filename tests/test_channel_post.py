@@ -2,34 +2,52 @@ import numpy as np
 import pytest
 
 from errcap import timing
-from errcap.channel_post import FIRST_READ, READ_INDEX
+from errcap.channel_post import FIRST_READ, HIGH_ROW, LOW_ROW
 from post_run import figures, run_post
 
 HEADER = "time v(xchannel.xhsig.hold) v(out) i(vvdd) i(vcolumn_supply) i(vread_supply) i(vbuffer_supply) i(vbias_supply)"
 SHARES = (0.5, 0.1, 0.3, 0.1)
+STOP = timing.read_start(LOW_ROW + 1, FIRST_READ) + 12e-9
 
 
-def write_run(path, step, tau, reference, drift=2e5, supply=-250e-6):
-    time = np.linspace(0, timing.read_start(READ_INDEX + 1, FIRST_READ) + 20e-9, (READ_INDEX + 1) * 2000 + 301)
-    edge = timing.excitation_edge(READ_INDEX, FIRST_READ)
-    hold = 0.3 + drift * np.maximum(time - edge, 0) * 1e-6
-    hold = hold + np.where(time > edge, step * (1 - np.exp(-(time - edge) / tau)), 0)
-    at_reference, at_signal = timing.reading_times(READ_INDEX, FIRST_READ)
-    out = np.where(time < at_reference + 1e-9, reference, reference + step)
-    current = np.full_like(time, supply)
-    rows = [HEADER] + [f"{t:.6e} {h:.9e} {o:.9e} {c:.6e} " + " ".join(f"{-c * share:.6e}" for share in SHARES)
+def write_run(path, steps=(0.45, 0.03), taus=(4e-9, 4e-9), levels=(0.30, 0.55), supplies=(-250e-6, -400e-6),
+              reference=0.40, drift=2e6, stop=STOP):
+    time = np.linspace(0, stop, int(round(stop / 0.1e-9)) + 1)
+    hold = np.full_like(time, 0.2)
+    out = np.full_like(time, reference)
+    current = np.full_like(time, -100e-6)
+
+    # each read's hold steps at its own edge on top of a level and a drift of its own read
+    for row, step, tau, level, supply in zip((HIGH_ROW, LOW_ROW), steps, taus, levels, supplies):
+        start = timing.read_start(row, FIRST_READ)
+        inside = (time >= start) & (time < start + timing.READ)
+        after = np.maximum(time - timing.excitation_edge(row, FIRST_READ), 0)
+        wave = level + drift * after + step * (1 - np.exp(-after / tau))
+        hold[inside] = wave[inside]
+        at_reference, at_signal = timing.reading_times(row, FIRST_READ)
+        out[(time > at_reference + 1e-9) & (time < at_signal + 1e-9)] = reference + step
+        current[inside] = supply
+
+    rows = [HEADER] + [f"{t:.9e} {h:.9e} {o:.9e} {c:.6e} " + " ".join(f"{-c * share:.6e}" for share in SHARES)
                        for t, h, o, c in zip(time, hold, out, current)]
     path.write_text("\n".join(rows) + "\n")
 
 
+def settling(taus, steps=(0.45, 0.03)):
+    # time after the edge from which the difference stays within 1% of its step up to the hold opening
+    time = np.linspace(0, timing.SAMPLE_SIGNAL_END - timing.EXCITATION_FALL, 325001)
+    difference = sum(sign * step * (1 - np.exp(-time / tau)) for sign, step, tau in zip((1, -1), steps, taus))
+    error = difference - difference[-1]
+    return time[np.flatnonzero(np.abs(error) > 0.01 * abs(difference[-1]))[-1]] * 1e9
+
+
 def test_known_channel(tmp_path):
-    write_run(tmp_path / "channel_150.txt", step=0.45, tau=4e-9, reference=0.40)
-    write_run(tmp_path / "channel_10.txt", step=0.03, tau=4e-9, reference=0.40)
+    write_run(tmp_path / "channel.txt")
     result = run_post("errcap.channel_post", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["raw_sens_mv_per_ff"] == pytest.approx(3.0, rel=1e-3)
-    assert values["settle_ns"] == pytest.approx(4.6 * 4, rel=0.03)
+    assert values["settle_ns"] == pytest.approx(4 * np.log(100), rel=0.01)
     assert values["idd_ua"] == pytest.approx(250, rel=1e-3)
     assert values["idd_column_ua"] == pytest.approx(125, rel=1e-3)
     assert values["idd_read_ua"] == pytest.approx(25, rel=1e-3)
@@ -37,30 +55,61 @@ def test_known_channel(tmp_path):
     assert values["idd_bias_ua"] == pytest.approx(25, rel=1e-3)
 
 
-def test_swapped_runs_change_the_sign_of_sensitivity(tmp_path):
-    write_run(tmp_path / "channel_150.txt", step=0.03, tau=4e-9, reference=0.40)
-    write_run(tmp_path / "channel_10.txt", step=0.45, tau=4e-9, reference=0.40)
+def test_swapped_rows_change_the_sign_of_sensitivity(tmp_path):
+    write_run(tmp_path / "channel.txt", steps=(0.03, 0.45))
     values = figures(run_post("errcap.channel_post", tmp_path).stdout)
     assert values["raw_sens_mv_per_ff"] == pytest.approx(-3.0, rel=1e-3)
 
 
 def test_slow_settling_reads_long(tmp_path):
-    write_run(tmp_path / "channel_150.txt", step=0.45, tau=12e-9, reference=0.40)
-    write_run(tmp_path / "channel_10.txt", step=0.03, tau=12e-9, reference=0.40)
+    write_run(tmp_path / "channel.txt", taus=(12e-9, 12e-9))
     values = figures(run_post("errcap.channel_post", tmp_path).stdout)
-    assert values["settle_ns"] > 30
+    assert values["settle_ns"] == pytest.approx(settling((12e-9, 12e-9)), rel=0.01)
+    assert values["settle_ns"] > 25
+
+
+@pytest.mark.parametrize("taus", [(8e-9, 2e-9), (2e-9, 8e-9)])
+def test_settling_is_that_of_the_difference(tmp_path, taus):
+    write_run(tmp_path / "channel.txt", taus=taus)
+    values = figures(run_post("errcap.channel_post", tmp_path).stdout)
+    assert values["settle_ns"] == pytest.approx(settling(taus), rel=0.01)
+
+
+def test_supply_comes_from_the_150f_read(tmp_path):
+    write_run(tmp_path / "channel.txt", supplies=(-300e-6, -150e-6))
+    values = figures(run_post("errcap.channel_post", tmp_path).stdout)
+    assert values["idd_ua"] == pytest.approx(300, rel=1e-3)
+    assert values["idd_buffer_ua"] == pytest.approx(90, rel=1e-3)
 
 
 def test_missing_run_fails(tmp_path):
-    write_run(tmp_path / "channel_150.txt", step=0.45, tau=4e-9, reference=0.40)
     result = run_post("errcap.channel_post", tmp_path)
     assert result.returncode != 0
-    assert "channel_10.txt" in result.stderr
+    assert "channel.txt" in result.stderr
 
 
-def test_truncated_run_fails(tmp_path):
-    write_run(tmp_path / "channel_150.txt", step=0.45, tau=4e-9, reference=0.40)
-    write_run(tmp_path / "channel_10.txt", step=0.03, tau=4e-9, reference=0.40)
-    lines = (tmp_path / "channel_10.txt").read_text().splitlines()
-    (tmp_path / "channel_10.txt").write_text("\n".join(lines[:3000]) + "\n")
+@pytest.mark.parametrize("stop", [timing.hold_opens(LOW_ROW, FIRST_READ) - 5e-9,
+                                  timing.reading_times(LOW_ROW, FIRST_READ)[1] - 1e-9])
+def test_run_that_ends_inside_the_second_read_fails(tmp_path, stop):
+    write_run(tmp_path / "channel.txt", stop=stop)
+    result = run_post("errcap.channel_post", tmp_path)
+    assert result.returncode != 0
+    assert "outside the data" in result.stderr or "truncated" in result.stderr
+
+
+def test_garbled_line_fails(tmp_path):
+    write_run(tmp_path / "channel.txt")
+    lines = (tmp_path / "channel.txt").read_text().splitlines()
+    lines[3000] = lines[3000].replace("e", "x", 1)
+    (tmp_path / "channel.txt").write_text("\n".join(lines) + "\n")
+    result = run_post("errcap.channel_post", tmp_path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+def test_missing_column_fails(tmp_path):
+    write_run(tmp_path / "channel.txt")
+    lines = (tmp_path / "channel.txt").read_text().splitlines()
+    lines = [" ".join(line.split()[:-1]) for line in lines]
+    (tmp_path / "channel.txt").write_text("\n".join(lines) + "\n")
     assert run_post("errcap.channel_post", tmp_path).returncode != 0
