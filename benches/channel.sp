@@ -8,14 +8,19 @@ errcap channel, a read of row 0 then the measured reads of rows 1 (Csol 150 fF) 
 * the sequencer in Icarus, built by make netlists; the clock edge at 5 ns takes the reset, so row 0
 * is read from 10 ns, with the power-up, row 1 from 210 ns and row 2 from 410 ns
 .param first_read=10n
-vclock clock 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 2.3n 5n)
 vreset reset 0 pwl(0 {vdd} 7.4n {vdd} 7.6n 0)
 vstart start 0 {vdd}
+
+* The 200 MHz clock is a digital source, so that its edges force no analog time steps. errcap.channel
+* writes its edges (channel_clock.txt), rising at 5 ns and every 5 ns after, up to the end of the run.
+.model sequencer_clock d_source input_file="channel_clock.txt"
+aclock [clock_logic] sequencer_clock
+
 .model sequencer_input adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq_cosim"] delay=1p
 .model sequencer_output dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=0.2n t_fall=0.2n
 * the outputs are unknown until the first clock edge in reset, at 5 ns, and are driven low until then
-ainputs [clock reset start] [clock_logic reset_logic start_logic] sequencer_input
+ainputs [reset start] [reset_logic start_logic] sequencer_input
 asequencer [clock_logic reset_logic start_logic] [ rst_logic smp_ref_logic inj_logic smp_sig_logic pre_logic
 + rd_ref_logic rd_sig_logic sel31_logic sel30_logic sel29_logic sel28_logic sel27_logic sel26_logic
 + sel25_logic sel24_logic sel23_logic sel22_logic sel21_logic sel20_logic sel19_logic sel18_logic sel17_logic
@@ -87,15 +92,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* XSPICE would lower trtol from 7 to 1 for the whole circuit, so it is set back to keep the time-step
-* control of the benches that run their own phase sources
-set xtrtol=7
+* XSPICE would lower trtol from 7 to 1 for the whole circuit. It is set to 3: with no clock edges to
+* force time steps, trtol 7 let the steps after the phase edges grow until readings moved by up to 2 mV
+* against a run at a tenth of the time step and trtol 1 (doc/notes/channel-one-run.md).
+set xtrtol=3
 
 * errcap.channel sets the Csol of rows 1 and 2, so both are read in one co-simulation. The Icarus shim
 * cannot restart after a reset, so a second Csol in the same row would need a second ngspice process.
 save v(xchannel.xhsig.hold) v(out) i(vvdd) i(vcolumn_supply) i(vread_supply) i(vbuffer_supply) i(vbias_supply)
+save v(rst_source) v(smp_ref_source) v(inj_source) v(smp_sig_source) v(pre_source) v(rd_ref_source) v(rd_sig_source)
+save v(sel0_pin) v(sel1_pin) v(sel2_pin) v(sel3_pin)
 tran 0.5n 622n uic
 rusage all
 wrdata channel.txt v(xchannel.xhsig.hold) v(out) i(vvdd) i(vcolumn_supply) i(vread_supply) i(vbuffer_supply) i(vbias_supply)
+
+* the bridge outputs, on which channel_post checks that the co-simulation kept every edge on its clock edge
+wrdata channel_phases.txt v(rst_source) v(smp_ref_source) v(inj_source) v(smp_sig_source) v(pre_source) v(rd_ref_source) v(rd_sig_source) v(sel0_pin) v(sel1_pin) v(sel2_pin) v(sel3_pin)
 .endc
 .end

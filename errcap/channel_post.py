@@ -12,6 +12,9 @@ HOLD = "v(xchannel.xhsig.hold)"
 SUPPLIES = {"column": "i(vcolumn_supply)", "read": "i(vread_supply)", "buffer": "i(vbuffer_supply)",
             "bias": "i(vbias_supply)"}
 COLUMNS = [HOLD, "v(out)", "i(vvdd)", *SUPPLIES.values()]
+PHASES = ["rst", "smp_ref", "inj", "smp_sig", "pre", "rd_ref", "rd_sig"]
+SELECTS = [0, 1, 2, 3]
+PHASE_COLUMNS = [f"v({phase}_source)" for phase in PHASES] + [f"v(sel{row}_pin)" for row in SELECTS]
 
 # The sequencer's first read, of row 0, starts on the second clock edge, one period after the edge
 # that takes the reset. A scan reads row N as read N, so the two measured rows are reads 1 and 2.
@@ -20,6 +23,12 @@ CSOL_HIGH = 150e-15
 CSOL_LOW = 10e-15
 HIGH_ROW = 1
 LOW_ROW = 2
+
+# A bridge output crosses half its swing 1 ps (d_cosim) and half of its 0.2 ns ramp (dac_bridge) after
+# the clock edge that made it, and every phase and row select changes on a clock edge.
+HALF_PERIOD = 2.5e-9
+EDGE_DELAY = 1e-12 + 0.1e-9
+EDGE_TOLERANCE = 2e-12
 
 
 def reading(waves, row):
@@ -43,8 +52,42 @@ def aligned_holds(waves, row, other_row, start, stop):
     return grid, np.interp(grid, time, waves[HOLD]), np.interp(grid + shift, time, waves[HOLD])
 
 
+def crossings(time, values):
+    top = float(np.max(values))
+    if top < 0.5:
+        return []
+    above = values > top / 2
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = (top / 2 - values[index]) / (values[index + 1] - values[index])
+        found.append((float(time[index] + fraction * (time[index + 1] - time[index])), bool(above[index + 1])))
+    return found
+
+
+def check_phases(phases):
+    edges = {name: crossings(phases["time"], phases[name]) for name in PHASE_COLUMNS}
+    for name, found in edges.items():
+        for at, _ in found:
+            slot = (at - EDGE_DELAY) / HALF_PERIOD
+            if abs(slot - round(slot)) * HALF_PERIOD > EDGE_TOLERANCE:
+                raise WaveformError(f"{name} switches at {at * 1e9:.4f} ns, off the clock edges")
+
+    # the edges that the reads and the settling are taken against
+    for row in (HIGH_ROW, LOW_ROW):
+        start = timing.read_start(row, FIRST_READ)
+        expected = [(f"v(sel{row}_pin)", True, start), (f"v(sel{row}_pin)", False, start + timing.READ),
+                    ("v(smp_sig_source)", False, start + timing.SAMPLE_SIGNAL_END),
+                    ("v(rd_ref_source)", False, start + timing.READ_REFERENCE_END),
+                    ("v(rd_sig_source)", False, start + timing.READ_SIGNAL_END)]
+        for name, rising, edge in expected:
+            if not any(up == rising and abs(at - edge - EDGE_DELAY) <= EDGE_TOLERANCE for at, up in edges[name]):
+                raise WaveformError(
+                    f"{name} does not {'rise' if rising else 'fall'} at {edge * 1e9:.1f} ns in the read of row {row}")
+
+
 def main(folder):
     waves = read_wrdata(folder / "channel.txt", COLUMNS)
+    check_phases(read_wrdata(folder / "channel_phases.txt", PHASE_COLUMNS))
 
     sensitivity = (reading(waves, HIGH_ROW) - reading(waves, LOW_ROW)) / (CSOL_HIGH - CSOL_LOW)
 

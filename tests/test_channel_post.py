@@ -2,12 +2,39 @@ import numpy as np
 import pytest
 
 from errcap import timing
-from errcap.channel_post import FIRST_READ, HIGH_ROW, LOW_ROW
+from errcap.channel_post import FIRST_READ, HIGH_ROW, LOW_ROW, PHASE_COLUMNS
 from post_run import figures, run_post
 
 HEADER = "time v(xchannel.xhsig.hold) v(out) i(vvdd) i(vcolumn_supply) i(vread_supply) i(vbuffer_supply) i(vbias_supply)"
 SHARES = (0.5, 0.1, 0.3, 0.1)
 STOP = timing.read_start(LOW_ROW + 1, FIRST_READ) + 12e-9
+
+
+# phase windows within a read as the sequencer drives them, from their rising to their falling edge
+WINDOWS = {"v(smp_sig_source)": (70e-9, timing.SAMPLE_SIGNAL_END), "v(rd_ref_source)": (125e-9, timing.READ_REFERENCE_END),
+           "v(rd_sig_source)": (172.5e-9, timing.READ_SIGNAL_END)}
+
+
+def bridge(time, rise, fall, vdd):
+    up = np.clip((time - rise - 1e-12) / 0.2e-9, 0, 1)
+    down = np.clip((time - fall - 1e-12) / 0.2e-9, 0, 1)
+    return vdd * (up - down)
+
+
+def write_phases(path, vdd=1.71, moved=None, stop=STOP):
+    time = np.linspace(0, stop, int(round(stop / 0.05e-9)) + 1)
+    columns = {name: np.zeros_like(time) for name in PHASE_COLUMNS}
+    for row in range(LOW_ROW + 2):
+        start = timing.read_start(row, FIRST_READ)
+        windows = {name: (start + rise, start + fall) for name, (rise, fall) in WINDOWS.items()}
+        windows[f"v(sel{row}_pin)"] = (start, start + timing.READ)
+        for name, (rise, fall) in windows.items():
+            if moved and moved[:2] == (name, row):
+                rise, fall = rise + moved[2], fall + moved[2]
+            columns[name] += bridge(time, rise, fall, vdd)
+    rows = [" ".join(["time", *PHASE_COLUMNS])]
+    rows += [" ".join(f"{value:.12e}" for value in point) for point in zip(time, *columns.values())]
+    path.write_text("\n".join(rows) + "\n")
 
 
 def write_run(path, steps=(0.45, 0.03), taus=(4e-9, 4e-9), levels=(0.30, 0.55), supplies=(-250e-6, -400e-6),
@@ -31,6 +58,7 @@ def write_run(path, steps=(0.45, 0.03), taus=(4e-9, 4e-9), levels=(0.30, 0.55), 
     rows = [HEADER] + [f"{t:.9e} {h:.9e} {o:.9e} {c:.6e} " + " ".join(f"{-c * share:.6e}" for share in SHARES)
                        for t, h, o, c in zip(time, hold, out, current)]
     path.write_text("\n".join(rows) + "\n")
+    write_phases(path.parent / "channel_phases.txt", stop=stop)
 
 
 def settling(taus, steps=(0.45, 0.03)):
@@ -92,6 +120,7 @@ def test_missing_run_fails(tmp_path):
                                   timing.reading_times(LOW_ROW, FIRST_READ)[1] - 1e-9])
 def test_run_that_ends_inside_the_second_read_fails(tmp_path, stop):
     write_run(tmp_path / "channel.txt", stop=stop)
+    write_phases(tmp_path / "channel_phases.txt")
     result = run_post("errcap.channel_post", tmp_path)
     assert result.returncode != 0
     assert "outside the data" in result.stderr or "truncated" in result.stderr
@@ -113,3 +142,49 @@ def test_missing_column_fails(tmp_path):
     lines = [" ".join(line.split()[:-1]) for line in lines]
     (tmp_path / "channel.txt").write_text("\n".join(lines) + "\n")
     assert run_post("errcap.channel_post", tmp_path).returncode != 0
+
+
+def test_phases_on_their_clock_edges_pass_at_any_supply(tmp_path):
+    write_run(tmp_path / "channel.txt")
+    write_phases(tmp_path / "channel_phases.txt", vdd=1.89)
+    assert run_post("errcap.channel_post", tmp_path).returncode == 0
+
+
+def test_a_phase_edge_off_the_clock_fails(tmp_path):
+    write_run(tmp_path / "channel.txt")
+    write_phases(tmp_path / "channel_phases.txt", moved=("v(smp_sig_source)", LOW_ROW, 50e-12))
+    result = run_post("errcap.channel_post", tmp_path)
+    assert result.returncode != 0
+    assert "v(smp_sig_source)" in result.stderr and "off the clock edges" in result.stderr
+
+
+@pytest.mark.parametrize("name, row", [("v(rd_ref_source)", HIGH_ROW), ("v(sel2_pin)", LOW_ROW),
+                                       ("v(rd_sig_source)", LOW_ROW)])
+def test_a_read_a_slot_out_of_place_fails(tmp_path, name, row):
+    write_run(tmp_path / "channel.txt")
+    write_phases(tmp_path / "channel_phases.txt", moved=(name, row, 5e-9))
+    result = run_post("errcap.channel_post", tmp_path)
+    assert result.returncode != 0
+    assert name in result.stderr and f"row {row}" in result.stderr
+
+
+def test_a_row_never_selected_fails(tmp_path):
+    write_run(tmp_path / "channel.txt")
+    write_phases(tmp_path / "channel_phases.txt", moved=("v(sel2_pin)", LOW_ROW, 1e-6))
+    assert run_post("errcap.channel_post", tmp_path).returncode != 0
+
+
+def test_phases_that_end_before_the_second_read_does_fail(tmp_path):
+    write_run(tmp_path / "channel.txt")
+    write_phases(tmp_path / "channel_phases.txt", stop=timing.read_start(LOW_ROW, FIRST_READ) + 150e-9)
+    result = run_post("errcap.channel_post", tmp_path)
+    assert result.returncode != 0
+    assert "row 2" in result.stderr
+
+
+def test_missing_phases_fail(tmp_path):
+    write_run(tmp_path / "channel.txt")
+    (tmp_path / "channel_phases.txt").unlink()
+    result = run_post("errcap.channel_post", tmp_path)
+    assert result.returncode != 0
+    assert "channel_phases.txt" in result.stderr
