@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "channel.sp"
 READS = {channel_post.HIGH_ROW: channel_post.CSOL_HIGH, channel_post.LOW_ROW: channel_post.CSOL_LOW}
 CLOCK = "channel_clock.txt"
-CLOCK_PERIOD = 5e-9
+CLOCK_PERIOD = channel_post.CLOCK_PERIOD
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 
 # A co-simulation that fails to start leaves every phase low, and a clock source without its file

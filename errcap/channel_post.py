@@ -26,7 +26,7 @@ LOW_ROW = 2
 
 # A bridge output crosses half its swing 1 ps (d_cosim) and half of its 0.2 ns ramp (dac_bridge) after
 # the clock edge that made it, and every phase and row select changes on a clock edge.
-HALF_PERIOD = 2.5e-9
+CLOCK_PERIOD = 5e-9
 EDGE_DELAY = 1e-12 + 0.1e-9
 EDGE_TOLERANCE = 2e-12
 
@@ -68,8 +68,8 @@ def check_phases(phases):
     edges = {name: crossings(phases["time"], phases[name]) for name in PHASE_COLUMNS}
     for name, found in edges.items():
         for at, _ in found:
-            slot = (at - EDGE_DELAY) / HALF_PERIOD
-            if abs(slot - round(slot)) * HALF_PERIOD > EDGE_TOLERANCE:
+            edge = (at - EDGE_DELAY) / (CLOCK_PERIOD / 2)
+            if abs(edge - round(edge)) * CLOCK_PERIOD / 2 > EDGE_TOLERANCE:
                 raise WaveformError(f"{name} switches at {at * 1e9:.4f} ns, off the clock edges")
 
     # the edges that the reads and the settling are taken against
