@@ -7,7 +7,7 @@ power-up, row 1 from 210 ns and row 2 from 410 ns. Row 1's electrode has a Csol 
 10 fF, and every other electrode keeps 80 fF. Every phase and row select reaches its pin from the
 sequencer through a dac_bridge with 0.2 ns edges and 100 ohm (phases) or 1 kOhm (row selects).
 
-Until now each Csol had a run of its own (422 ns, read in row 1), because the Icarus shim cannot start
+Before, each Csol had a run of its own (422 ns, read in row 1), because the Icarus shim cannot start
 a second simulation in one ngspice process.
 
 ## Figures
@@ -39,18 +39,20 @@ depending on the step. The clock is now a d_source whose edges errcap.channel wr
 (channel_clock.txt, rising at 5 ns and every 5 ns after). Its events force no analog time points, and
 every phase edge comes exactly 1 ps after its clock edge.
 
-The options below were run at tt on the one-run deck. CPU time is that of the ngspice process alone.
-The reference is the d_source clock with trtol 1 and a time step of at most 0.1 ns.
+The options below were run at tt on the one-run deck, with the time points and iterations from
+ngspice's `rusage all`. CPU time is that of the ngspice process alone, of which loading the devices
+takes about two thirds. The reference is the d_source clock with trtol 1 and a time step of at most
+0.1 ns. Each of the two runs of 422 ns before took about 3,030 time points and 10,000 iterations.
 
-| clock and setting | time points | CPU (s) | raw_sens_mv_per_ff | settle_ns | idd_ua |
-| --- | --- | --- | --- | --- | --- |
-| analog pulse, trtol 7 | 4446 | 245 | 2.7870 | 23.379 | 315.03 |
-| analog pulse, trtol 1 | 5659 | 302 | 2.7787 | 23.377 | 315.01 |
-| d_source, trtol 7 | 2340 | 126 | 2.7700 | 23.369 | 315.07 |
-| clock inside the d_cosim wrapper, trtol 7 | 2340 | 122 | 2.7700 | 23.369 | 315.07 |
-| d_source, trtol 3 (in use) | 2845 | 178 | 2.7773 | 23.369 | 314.99 |
-| d_source, trtol 1 | 3726 | 204 | 2.7765 | 23.365 | 315.01 |
-| reference | 7959 | 394 | 2.7776 | 23.377 | 315.02 |
+| clock and setting | time points | iterations | CPU (s) | raw_sens_mv_per_ff | settle_ns | idd_ua |
+| --- | --- | --- | --- | --- | --- | --- |
+| analog pulse, trtol 7 | 4446 | 14653 | 245 | 2.7870 | 23.379 | 315.03 |
+| analog pulse, trtol 1 | 5659 | 18499 | 302 | 2.7787 | 23.377 | 315.01 |
+| d_source, trtol 7 | 2340 | 7899 | 126 | 2.7700 | 23.369 | 315.07 |
+| clock inside the d_cosim wrapper, trtol 7 | 2340 | 7906 | 122 | 2.7700 | 23.369 | 315.07 |
+| d_source, trtol 3 (in use) | 2845 | 9816 | 178 | 2.7773 | 23.369 | 314.99 |
+| d_source, trtol 1 | 3726 | 12397 | 204 | 2.7765 | 23.365 | 315.01 |
+| reference | 7959 | 23265 | 394 | 2.7776 | 23.377 | 315.02 |
 
 The resolution of the bench is taken as the largest distance of the analog-clock bench from the
 reference at the three corners: 0.0114 mV/fF, 0.015 ns and 0.09 uA (0.07 uA for a block's share).
