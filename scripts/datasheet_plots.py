@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from errcap import timing  # noqa: E402
-from errcap.channel_post import COLUMNS, READ_INDEX, on_common_time  # noqa: E402
+from errcap.channel_post import COLUMNS, FIRST_READ, HIGH_ROW, LOW_ROW, aligned_holds  # noqa: E402
 from errcap.waveform import read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -80,13 +80,12 @@ def reading_plot(run):
 
 def settling_plot(run):
     figure, axes = plt.subplots(figsize=SIZE)
-    edge = timing.excitation_edge(READ_INDEX)
-    opens = timing.hold_opens(READ_INDEX)
+    edge = timing.excitation_edge(HIGH_ROW, FIRST_READ)
+    opens = timing.hold_opens(HIGH_ROW, FIRST_READ)
     for corner in CORNERS:
         folder = bench_folder(run, "channel", corner)
-        high = read_wrdata(folder / "channel_150.txt", COLUMNS)
-        low = read_wrdata(folder / "channel_10.txt", COLUMNS)
-        time, hold_high, hold_low = on_common_time(high, low)
+        waves = read_wrdata(folder / "channel.txt", COLUMNS)
+        time, hold_high, hold_low = aligned_holds(waves, HIGH_ROW, LOW_ROW, edge - 2e-9, opens)
         difference = hold_high - hold_low
         window = (time >= edge - 2e-9) & (time <= opens)
         final = np.interp(opens, time, difference)
