@@ -216,8 +216,8 @@ Benches
 ============  =======================  =========================================================  =============================================
 bench         kind                     runs                                                       figures
 ============  =======================  =========================================================  =============================================
-channel       command, one deck a      the sequencer in Icarus reads row 0, then the measured     raw_sens_mv_per_ff, settle_ns, idd_ua and
-              Csol (errcap.channel)    row 1, at nominal codes, Csol 150 and 10 fF                each block's share
+channel       command, one deck        the sequencer in Icarus reads row 0, then row 1 at Csol    raw_sens_mv_per_ff, settle_ns, idd_ua and
+              (errcap.channel)         150 fF and row 2 at 10 fF, at nominal codes                each block's share
 trim          command (make trim)      monitor, rows 30, 31 and a held read of row 0 in one       sens_mv_per_ff, inl_pct_fs, start_v,
                                        scan at nominal codes, the same at the gain code, a held   start_untrimmed_v (row 0's hold before the
                                        read at the offset code, then rows 0 to 4 on Csol 10 to    edge at the trimmed gain and nominal offset
@@ -293,23 +293,28 @@ because the first read boundary after reset overwrites both.
 In the channel bench the sequencer runs inside ngspice through the d_cosim code model, which loads
 build/seq_cosim through the Icarus shim (ivlng). ``make netlists`` compiles it from rtl/seq_cosim.sv, a
 wrapper with one input vector (clk, reset, start) and the outputs as two vectors, because the shim
-carries at most 32 bits a port. The clock (0.2 ns edges), reset and start come from bench sources
-through adc_bridge. Each output goes through a dac_bridge with 0.2 ns edges and then through 100 ohm
-(phases) or 1 kOhm (row select) to its channel pin. The bridges and the code model add 1 ps each, and
-the bridges draw nothing from the channel supply. The clock edge at 5 ns takes the reset, so row 0 is
-read from 10 ns, together with the power-up, and the measured row 1 from 210 ns; the excitation starts
-10 ns later to match. XSPICE lowers trtol from 7 to 1 for the whole circuit when a code model is
-present, so the deck sets it back (xtrtol) to keep the time-step control of the benches with their own
-phase sources. The shim cannot start a second simulation in one ngspice process, so errcap.channel runs
-the deck once for each Csol.
+carries at most 32 bits a port. The 200 MHz clock is a digital source (d_source) whose edges
+errcap.channel writes, so that its events force no analog time points; reset and start come from bench
+sources through adc_bridge. Each output goes through a dac_bridge with 0.2 ns edges and then through 100
+ohm (phases) or 1 kOhm (row select) to its channel pin, and errcap.channel_post checks that every phase
+and row-select edge lies 101 ps after its clock edge. The bridges draw nothing from the channel supply.
+The clock edge at 5 ns takes the reset, so row 0 is read from 10 ns, together with the power-up, row 1
+(150 fF) from 210 ns and row 2 (10 fF) from 410 ns, all in one run of 622 ns; the excitation starts 10 ns
+later to match. Settling is taken on row 1's signal hold less row 2's moved back by one read period.
+XSPICE lowers trtol from 7 to 1 for the whole circuit when a code model is present; the deck sets it to
+3, with which every figure stays within the bench's resolution of a run at a tenth of the time step
+(doc/notes/channel-one-run.md). Without the clock's breakpoints the shim reports a time reversal when
+ngspice rejects a step after Icarus has run ahead; a reversal shorter than half a clock period is
+accepted, and any other error fails the run.
 
 Every measured read follows the selection of the row before it in scan order, because the woken pixel's
 cascode gates take their charge from the shared bias lines at the start of its reset. The channel bench
 reads row 0 in full before the measured row 1, because a scan of the sequencer starts at row 0. In the
-tester's runs the row before the first measured one (row 29 before row 30, row 31 before row 0) is
-selected for the 200 ns after power-up, in which the bias settles, but not read; a full read there changed
-the trimmed reference slope by 0.27% at tt and doubled the run's CPU time. Further rows of a scan follow
-the read of the row before them, as in operation. A bench read therefore comes within 1.5 us of power-up,
+tester's runs the read phases start at power-up and the row before the first measured one (row 29
+before row 30, row 31 before row 0) is read twice, because the bias filters settle slowly at ss: after
+200 ns with the phases stopped a first read at ss with the capacitors low read 9 mV off
+(doc/notes/warm-up-reads.md). Further rows of a scan follow the read of the row before them, as in
+operation. A bench read therefore comes within 1.6 us of power-up,
 while in a running array an idle input holds the trip point of its last reset and Rsol has long since let
 Csol settle (50 us through the two 10 pF capacitors). The tester's benches therefore start every sensing
 input at 0.6 V, a typical trip point, and the channel bench the inputs of the rows it reads. Started at

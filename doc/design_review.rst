@@ -278,9 +278,10 @@ breaks.
      - In the channel bench a second transient after ``reset`` cannot restart the Icarus co-simulation;
        ngspice only warns, and every phase stays low through the second Csol run.
      - serious
-     - errcap.channel runs the deck in one ngspice process for each Csol and fails a run on that warning
-       as on an error. XSPICE also lowers trtol to 1 when a code model is present; the deck sets it back to
-       7 so that the time step follows the benches with their own phase sources.
+     - errcap.channel fails a run on that warning as on an error, and reads both Csol values as rows 1 and 2
+       of one co-simulation, so that no run restarts it. XSPICE also lowers trtol to 1 when a code model is
+       present; the deck sets it to 3, with which the figures stay within the bench's resolution of a run
+       at a tenth of the time step (doc/notes/channel-one-run.md).
      - channel bench (signoff run, three corners): 2.366 to 3.272 mV/fF against 2.320 to 3.302 with the
        bench's own sources at the crossings.
    * - D11

@@ -155,9 +155,9 @@ bench's netlist, with the drawn pixel core extracted:
   pixel core at the 16 gain codes, and the column capacitance of an idle pixel.
 * The slice, benches/slice.sp in place of spice/column.sp under the channel's own sources: the code
   driver, rows 0, 30 and 31 with their row drivers and cores, and rows 1 to 29 and the column wire
-  lumped as 29 idle pixels and 32 wire pieces on col. Five transients at gain code 8: row 0 at offset
-  code 7 with Csol 10 and 150 fF, row 0 without excitation at offset codes 0 and 7, and row 31 after row
-  30. In each the measured read follows two reads of the previous row, not one as in the tester. The
+  lumped as 29 idle pixels and 32 wire pieces on col. Five transients at the nominal gain code (6): row
+  0 at the nominal offset code (5) with Csol 10 and 150 fF, row 0 without excitation at offset codes 0
+  and 5, and row 31 after row 30. In each the measured read follows two reads of the previous row, not one as in the tester. The
   lumped capacitance holds col near ground while the supply ramps, where the idle pixels of the full
   column lift it to about 0.9 V, so the first read of a slice run ends far out of range and the buffer
   would carry some of it into the next read.
@@ -177,8 +177,8 @@ temperature (model_params.txt) and at the trim's 1.80 V and 27 C (model_params_t
 It then runs errcap/tester.py's own trim_gain, trim_offset and sweep on the model through
 ``ModelBench``, which has the methods of tester.Bench and reads the model in Icarus, and prints the
 model's figures (sens_mv_per_ff, inl_pct_fs, start_v, gain_code, offset_code). Last, it reads the
-transistors at the model's codes with Csol 10 and 150 fF and compares the end-point slope of those two
-reads with the model's own two reads at the same points:
+transistors at the model's codes in one scan of rows 0 and 1 with Csol 10 and 150 fF and compares the
+end-point slope of those two reads with the model's own scan of the same rows:
 
 .. math::
 

@@ -52,11 +52,11 @@ RUNNING, HELD = "running", "held"
 # closes, 32.5 ns later. The trim aims the held output this much below the target.
 START_SHIFT = 0.0116
 
-# time before the first measured read, a whole number of excitation periods with the previous row
-# in scan order selected; the bias filters of the buffer need about 200 ns from power-up to settle
-# within 1 mV. A full read of the previous row in that time would double the CPU time of a run, and
-# moved the trimmed reference slope by 0.27% at tt once both precharges last 5 ns, so it is not made.
-PREROLL = 200e-9
+# The read phases run from power-up, and the previous row in scan order is read twice before the first
+# measured read, so that every measured read follows a read, as in a running array. The bias filters take
+# about 600 ns to settle within 0.5 mV at ss; after a quiet 200 ns a first read at ss with the capacitors
+# low read 9 mV off, after one read 2.7 mV, after two 0.05 mV (doc/notes/warm-up-reads.md).
+WARMUP = 400e-9
 
 # largest time step; the default of the 0.5 ns print step costs a third more time points and moves a
 # reading by 0.1 mV at most
@@ -180,7 +180,7 @@ class Bench:
         saved = ["v(out)", "v(xchannel.xhsig.hold)"]
         lines, names = [], []
         for index in range(len(rows)):
-            start = PREROLL + index * timing.READ
+            start = WARMUP + index * timing.READ
             at_reference, at_signal = (start + at for at in timing.reading_times(0))
             before_edge = start + timing.excitation_edge(0) - 1e-9
             lines += [f"meas tran out_reference{index} find v(out) at={at_reference:.6g}",
@@ -192,18 +192,18 @@ class Bench:
                 lines += [f"let {probe}{index}_wave = {expression}",
                           f"meas tran {probe}{index} find {probe}{index}_wave at={before_edge:.6g}"]
                 names.append(f"{probe}{index}")
-        held = PREROLL + (len(rows) - 1) * timing.READ + timing.excitation_edge(0) if excitation == HELD else -1
+        held = WARMUP + (len(rows) - 1) * timing.READ + timing.excitation_edge(0) if excitation == HELD else -1
         electrodes = " ".join(f"csol_row{row}={csol:.6g}" for row, csol in zip(rows, csols)
                               if row < REFERENCE_ROWS[0][0])
         if sweep and offset + len(rows) - 1 > 15:
             raise SimulationError(f"an offset sweep from code {offset} over {len(rows)} reads passes code 15")
         body = "\n".join([
             ".option klu",
-            *([f".param offset_sweep=1 sweep_start={PREROLL + 10e-9:.6g}"] if sweep else []),
+            *([f".param offset_sweep=1 sweep_start={WARMUP + 10e-9:.6g}"] if sweep else []),
             f".param first_row={rows[0]} previous_row={(rows[0] - 1) % ROWS} scan_reads={len(rows)}",
-            f".param row_change={PREROLL:.6g} gain_code={gain} offset_code={offset}",
+            f".param row_change={WARMUP:.6g} gain_code={gain} offset_code={offset}",
             *([f".param {electrodes}"] if electrodes else []),
-            f".param excitation={EXCITATION} excitation_held={held:.6g} preroll={PREROLL:.6g}",
+            f".param excitation={EXCITATION} excitation_held={held:.6g} preroll=0",
             ".control",
             "save " + " ".join(dict.fromkeys(saved)),
             f"tran 0.5n {at_signal + 1e-9:.6g} 0 {TIME_STEP:.6g} uic",

@@ -15,3 +15,11 @@ of row 0 at tt (gain code 8, offset code 7, Csol 80 fF, extracted core) with a l
 The reads now run with a largest step of 1 ns, which costs a third less and moves a reading by 0.1 mV
 (0.09%). Longer steps move the reading by more than the trim's resolution. The block runs of the model
 bench take the same step.
+
+Against a run at trtol 1 with a largest step of 0.1 ns, a reference scan at tt (rows 30, 31 and a held
+read of row 0, gain code 6, offset code 5, binary arrays) reads at trtol 7 and 1 ns the reference slope
+0.22% high (303.92 against 303.25 mV over the 28 U between the references) and row 0's held output
+0.6 mV high; at trtol 3 it reads 0.05% and 0.1 mV high. The channel bench found trtol 3 to cost about a
+fifth more time points, which would take most of the margin left in the CI budget, so the tester's runs
+keep trtol 7. Both references and the sensing rows carry an error of the same sign, so the trim's own
+error is smaller than the slope's.

@@ -1,0 +1,27 @@
+# Warm-up reads of the tester's runs
+
+The tester's runs selected the row before the first measured one for 200 ns after power-up, with the
+read phases stopped, and then read. At tt the first read of a run agreed with a read after reads
+within 0.2 mV, but at ss it did not. In a sweep at ss with the capacitors low (1.71 V, 0 C, gain code
+11, offset code 7, binary arrays, extracted core), row 0 as the first read of the scan read -61.08 mV
+at Csol 10 fF, against -70.15 mV after five reads of the previous row, while rows 1 to 4, each after a
+read, agreed within 0.3 mV. The same first read put row 30 of the reference scan 4 mV off and the
+reference slope 1.8% low at that crossing, and raised the sweep's linearity error to 0.71% of full scale.
+
+The cause is the slow settling of the bias filters after power-up at ss: read by read after a
+start with the phases running, the buffer's cascode bias (vcas) was 16, 4.2 and 0.45 mV from its final
+value at the start of the second, third and fourth read, the ncascode gate (vcn) 11.5, 1.8 and 0.1 mV,
+and the follower sink's filter (vbf) 5.0, 0.3 and 0.02 mV. Initial conditions on those nodes from a
+settled run did not help: with the supply ramp the first read was 12.9 mV off, and with the supply
+present from the start 11.8 mV, because the other nodes then start from states that no running array
+has.
+
+| before the first measured read | row 0 at 10 fF (mV) | its reference output (mV) |
+|---|---|---|
+| 200 ns, previous row selected, phases stopped | -61.08 | 385.03 |
+| one read of the previous row | -72.83 | 393.99 |
+| two reads of the previous row | -70.20 | 396.57 |
+| five reads of the previous row | -70.15 | 396.03 |
+
+The tester's runs now start the read phases at power-up and read the previous row in scan order twice
+before the first measured read, as the model's slice runs already did. The runs are 200 ns longer.
