@@ -17,10 +17,15 @@ SOURCES = ["benches/electrode.sp", "benches/supplies.sp", "benches/phases.sp", "
 EXCITATION = 0.2
 VAUX = 0.6
 
-# production targets; the neighbouring gain code is read when the verify error exceeds this share
-# of the predicted step
-NEIGHBOUR_SHARE = 0.4
+# production targets; the neighbouring gain code is read when the verify error exceeds half the
+# predicted step, beyond which a binary array's neighbour lies closer
+NEIGHBOUR_SHARE = 0.5
 TARGET_SENSITIVITY = 3.0e12          # V/F at the output, against Csol
+
+# A sensing pixel reads 0.992 of the references' slope times the electrode's compression (trim bench at
+# tt, slow and fast with every read after reads: 0.9917, 0.9916 and 0.9934), so the references are
+# trimmed that much higher.
+SENSING_GAIN = 0.992
 START_TARGET = 0.30
 CSOL_POINTS = (10e-15, 45e-15, 80e-15, 115e-15, 150e-15)
 
@@ -30,7 +35,7 @@ SENSING_ROW = 0
 REFERENCE_ROWS = ((30, 7), (31, 35))  # row, unit cells
 MONITOR_UNITS = 35
 NOMINAL_GAIN = 6
-NOMINAL_OFFSET = 5
+NOMINAL_OFFSET = 6
 
 # Cf0, the gain LSB and the offset LSB in monitor unit cells, from the pixel bench at tt (extracted core);
 # Cf0 and the trim units are not built from U, so these move a little over the capacitor corners, and the
@@ -50,13 +55,18 @@ RUNNING, HELD = "running", "held"
 # A held read's output lies below the level that its signal hold, like a running read's, has just before
 # the falling edge, because the solution resistance goes on feeding current through Csol until the hold
 # closes, 32.5 ns later. The trim aims the held output this much below the target.
-START_SHIFT = 0.0116
+START_SHIFT = 0.0127
 
 # The read phases run from power-up, and the previous row in scan order is read twice before the first
 # measured read, so that every measured read follows a read, as in a running array. The bias filters take
 # about 600 ns to settle within 0.5 mV at ss; after a quiet 200 ns a first read at ss with the capacitors
 # low read 9 mV off, after one read 2.7 mV, after two 0.05 mV (doc/notes/warm-up-reads.md).
-WARMUP = 400e-9
+READS_FIRST = 400e-9
+
+# A lone read of the sensing row at tt after 200 ns with the previous row selected and the phases
+# stopped agrees with one after five reads within 0.13 mV at the output and 0.03 mV at the hold, so the
+# offset bench, which makes only such reads, starts its reads there.
+QUIET_FIRST = 200e-9
 
 # largest time step; the default of the 0.5 ns print step costs a third more time points and moves a
 # reading by 0.1 mV at most
@@ -93,12 +103,13 @@ class Read:
 class Bench:
     """ngspice decks of the channel, built on the corner's header and netlist."""
 
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, netlist, quiet_start=False):
         self.folder = Path(folder)
         self.header = Path(header).read_text()
         self.netlist = Path(netlist)
         self.runs = 0
         self.reads = {}
+        self.quiet_start = quiet_start
         for pattern in (r"^\.temp\s", r"^\.param\s+vdd\s*="):
             if not re.search(pattern, self.header, re.M):
                 raise SimulationError(f"header has no line matching {pattern}")
@@ -176,11 +187,13 @@ class Bench:
         if excitation not in (RUNNING, HELD):
             raise SimulationError(f"excitation {excitation!r} is neither {RUNNING} nor {HELD}")
 
-        # the reads follow power-up and the previous row's selection, in which the bias settles
+        # the reads follow power-up and the previous row's reads, or its quiet selection, in which the
+        # bias settles
+        first = QUIET_FIRST if self.quiet_start else READS_FIRST
         saved = ["v(out)", "v(xchannel.xhsig.hold)"]
         lines, names = [], []
         for index in range(len(rows)):
-            start = WARMUP + index * timing.READ
+            start = first + index * timing.READ
             at_reference, at_signal = (start + at for at in timing.reading_times(0))
             before_edge = start + timing.excitation_edge(0) - 1e-9
             lines += [f"meas tran out_reference{index} find v(out) at={at_reference:.6g}",
@@ -192,18 +205,18 @@ class Bench:
                 lines += [f"let {probe}{index}_wave = {expression}",
                           f"meas tran {probe}{index} find {probe}{index}_wave at={before_edge:.6g}"]
                 names.append(f"{probe}{index}")
-        held = WARMUP + (len(rows) - 1) * timing.READ + timing.excitation_edge(0) if excitation == HELD else -1
+        held = first + (len(rows) - 1) * timing.READ + timing.excitation_edge(0) if excitation == HELD else -1
         electrodes = " ".join(f"csol_row{row}={csol:.6g}" for row, csol in zip(rows, csols)
                               if row < REFERENCE_ROWS[0][0])
         if sweep and offset + len(rows) - 1 > 15:
             raise SimulationError(f"an offset sweep from code {offset} over {len(rows)} reads passes code 15")
         body = "\n".join([
             ".option klu",
-            *([f".param offset_sweep=1 sweep_start={WARMUP + 10e-9:.6g}"] if sweep else []),
+            *([f".param offset_sweep=1 sweep_start={first + 10e-9:.6g}"] if sweep else []),
             f".param first_row={rows[0]} previous_row={(rows[0] - 1) % ROWS} scan_reads={len(rows)}",
-            f".param row_change={WARMUP:.6g} gain_code={gain} offset_code={offset}",
+            f".param row_change={first:.6g} gain_code={gain} offset_code={offset}",
             *([f".param {electrodes}"] if electrodes else []),
-            f".param excitation={EXCITATION} excitation_held={held:.6g} preroll=0",
+            f".param excitation={EXCITATION} excitation_held={held:.6g} preroll={first if self.quiet_start else 0:.6g}",
             ".control",
             "save " + " ".join(dict.fromkeys(saved)),
             f"tran 0.5n {at_signal + 1e-9:.6g} 0 {TIME_STEP:.6g} uic",
@@ -245,7 +258,7 @@ def reference_slope(bench, conditions, unit, gain, offset, then=None):
 def trim_gain(bench, conditions, then=None):
     """Gain code from the references, verified; returns the code, the reference slope against target,
     the slope, the monitor's unit cell and the `then` read made at that code."""
-    target = TARGET_SENSITIVITY / compression_factor()
+    target = TARGET_SENSITIVITY / (compression_factor() * SENSING_GAIN)
 
     # monitor scales the references to absolute
     unit = unit_from_monitor(bench.monitor(conditions), MONITOR_UNITS)
@@ -340,13 +353,14 @@ def sweep(bench, conditions, gain, offset):
     return slope, inl, max(starts, key=lambda start: abs(start - START_TARGET)), min(references)
 
 
-def environment():
+def environment(quiet_start=False):
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
     corner = Conditions(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    bench = Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    bench = Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                  quiet_start)
     return bench, corner
 
 
@@ -385,7 +399,12 @@ def main_mismatch():
 
 
 def main_offset():
-    bench, corner = environment()
+    # the offset bench reads only the sensing row, alone, at tt
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if process != "tt":
+        raise SimulationError(f"the offset bench starts its reads after a quiet 200 ns, which holds at tt only, "
+                              f"not at process {process}")
+    bench, corner = environment(quiet_start=True)
     offset, trimmed, nominal = trim_offset(bench, corner, NOMINAL_GAIN, offset_step(NOMINAL_GAIN))
 
     # the row judges the hold just before the excitation edge, which a held read shares with a running one
