@@ -1,5 +1,5 @@
 * the channel with its electrodes and static pins, set by parameters
-.param gain_code=6 offset_code=6
+.param gain_code=6 offset_code=5
 .func bit(code, position) {floor(code / pow(2, position)) - 2 * floor(code / pow(2, position + 1))}
 
 xchannel el0 el1 el2 el3 el4 el5 el6 el7 el8 el9 el10 el11 el12 el13 el14 el15 el16 el17 el18 el19 el20 el21 el22 el23 el24 el25 el26 el27 el28 el29

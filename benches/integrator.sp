@@ -253,16 +253,17 @@ echo "reset_crossover_mhz = $&reset_crossover_mhz"
 echo "lf_loop_gain_db = $&lf_gain_worst"
 
 * start-up: the supply ramps in 100 ns with row 0 in reset, which ties in to col, so the
-* operating-point path carries no level
+* operating-point path carries no level. Steps of up to 10 ns are allowed on the settled tail, so
+* start-up is taken at the first point after which col stays within 5 mV of its final level.
 reset
-tran 1n 2u
+tran 1n 2u 0 10n
 meas tran final find v(col) at=1.99u
 let error = abs(v(col) - final)
 let k = length(error) - 1
 dowhile error[k] < 5m
   let k = k - 1
 end
-let startup_ns = time[k]*1e9
+let startup_ns = time[k + 1]*1e9
 echo "startup_ns = $&startup_ns"
 echo "reset_level_v = $&final"
 .endc

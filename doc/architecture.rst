@@ -152,20 +152,21 @@ Trim
 ----
 
 The gain and the start level are trimmed per column, in that order, because the offset step scales with
-Cf. The nominal codes (gain 6, offset 5) are the codes that the trim sets at tt. The tester reads the
+Cf. The nominal codes (gain 6, offset 6) are the codes that the trim sets at tt. The tester reads the
 scribe-line monitor (35 U) with its capacitance meter, then reads the two reference pixels and, as the
 next row of the same scan, the sensing row 0, at nominal codes. It computes the gain code from the
 reference slope and the design's Cf0 and LSB in unit cells, and when the code is not the nominal one it
 sets it and reads the same scan again to verify. It reads the neighbouring code as well when the error
-exceeds 0.4 of the predicted step, and keeps the closer of the two. The target carries the electrode's
+exceeds half the predicted step, and keeps the closer of the two. The target carries the electrode's
 series compression, Csol over (1 + Csol / 5 pF), which lowers the best-fit slope over 10 to 150 fF by
-3.1%.
+3.1%, and the ratio of a sensing pixel's slope to the references' slope times that compression, 0.992
+(trim bench at the three corners, every read after reads).
 
 The sensing row's read in that scan is a start-level read: the excitation rises in reset as in every read
 but skips the measured read's falling edge, so the signal hold keeps the start level with the rising
 edge's residue in it, and the output reads it. The hold goes on tracking the solution resistance's drift
-until it closes at 112.5 ns, so the held output lies 9 to 15 mV below the level that the hold has just
-before the falling edge of a running read, which the rows judge; the tester aims the held output 11.6 mV
+until it closes at 112.5 ns, so the held output lies 9 to 17 mV below the level that the hold has just
+before the falling edge of a running read, which the rows judge; the tester aims the held output 12.7 mV
 below 0.30 V. It takes the offset code from that read and the step (the offset LSB's charge from vaux
 over Cf, through the path gain, both from the verified reference slope and the monitor), and when the
 code is not the nominal one it reads again at that code, and at its neighbour when the read misses by
@@ -313,8 +314,10 @@ reads row 0 in full before the measured row 1, because a scan of the sequencer s
 tester's runs the read phases start at power-up and the row before the first measured one (row 29
 before row 30, row 31 before row 0) is read twice, because the bias filters settle slowly at ss: after
 200 ns with the phases stopped a first read at ss with the capacitors low read 9 mV off
-(doc/notes/warm-up-reads.md). Further rows of a scan follow the read of the row before them, as in
-operation. A bench read therefore comes within 1.6 us of power-up,
+(doc/notes/warm-up-reads.md). The offset bench, which reads only row 0, alone and at tt, keeps the previous
+row selected with the phases stopped for 200 ns instead, which agrees there with five reads within
+0.13 mV. Further rows of a scan follow the read of the row before them, as in operation. A bench read
+therefore comes within 1.6 us of power-up,
 while in a running array an idle input holds the trip point of its last reset and Rsol has long since let
 Csol settle (50 us through the two 10 pF capacitors). The tester's benches therefore start every sensing
 input at 0.6 V, a typical trip point, and the channel bench the inputs of the rows it reads. Started at

@@ -185,7 +185,7 @@ breaks.
        ncascode is nfet_01v8_lvt (W 8, L 0.5) with vcn from an lvt diode, the select gate an lvt nfet of
        W 1 with a pfet half, and the pcascode L 0.5 (doc/notes/cascode-gate-float.md). The bench prints
        lf_loop_gain_db. It reads 40.6 dB or more at the three corners and at ff with the capacitors high,
-       and 39.3 dB (ss, 1.71 V, 0 C), 38.5 dB (ff, 1.71 V, 85 C, capacitors low) and 37.5 dB (ss with the
+       and 39.0 dB (ss, 1.71 V, 0 C), 38.2 dB (ff, 1.71 V, 85 C, capacitors low) and 37.3 dB (ss with the
        capacitors low) at the other crossings, below the 40 dB aim, because the pfet side has 0.42 V for two devices
        with col at 1.3 V and 1.71 V; a wider pcascode would load the column and cost settling.
      - integrator bench (signoff run, three corners); ``make crossings`` (doc/crossings.rst).
@@ -307,6 +307,18 @@ breaks.
        example by estimating the offset code from the read at code 0 and the design's step at the gain
        code, then verifying it, which saves one of its three or four reads a sample.
      - doc/cpu_time.rst.
+   * - D14
+     - The first read of every tester run followed 200 ns of power-up with the phases stopped. At ss with
+       the capacitors low a first read of row 0 read 9 mV off, and the reference scan's first read put
+       the reference slope 1.8% low there and 0.42% low at tt, because the bias filters take about 600 ns
+       to settle at ss. The low references had also hidden that a sensing pixel reads 0.992 of the
+       references' slope times the electrode's compression.
+     - serious
+     - The tester's runs read the previous row twice from power-up before the first measured read, which
+       agrees with five reads within 0.25 mV at tt, ss and ff; the offset bench's lone reads of row 0 at
+       tt keep the quiet 200 ns, which agrees there within 0.13 mV (doc/notes/warm-up-reads.md). The
+       trim's target carries the ratio of 0.992.
+     - trim, mismatch and offset benches (signoff run); ``make crossings``.
    * - R9
      - With ff transistors and the capacitors high the target falls mid-step between codes 1 and 2, a
        quantisation of 2.33 to 2.41%, and with the other terms of the sensitivity budget the total reaches
@@ -372,7 +384,7 @@ breaks.
      - moderate
      - The offset array is built as the gain array (unit 1.19 um, bit-0 cells 1.26 um), its steps now
        within 0.07 LSB in capacitance. The trim reads the start level with the falling edge held, so that
-       the rising edge's residue is in it, and aims 11.6 mV low for the solution resistance's drift until
+       the rising edge's residue is in it, and aims 12.7 mV low for the solution resistance's drift until
        the hold closes (doc/notes/start-level-aim.md). It takes the code from one read at the nominal code
        and the step, and verifies it.
      - pixel bench row offset_trim_dnl; ``make offset-sweep`` (doc/offset_sweep.rst, steps within 0.24 to
@@ -382,7 +394,7 @@ breaks.
        picks code 6, and ff at 1.89 V and 0 C with the capacitors high read 2.32 mV/fF, 3% above the
        function rows' floor.
      - moderate
-     - The nominal codes are the codes that the trim sets at tt (gain 6, offset 5), so the untrimmed channel
+     - The nominal codes are the codes that the trim sets at tt (gain 6, offset 6), so the untrimmed channel
        reads about 3.0 mV/fF at tt.
      - channel bench rows function_typical and function (signoff run).
    * - V4

@@ -156,8 +156,8 @@ bench's netlist, with the drawn pixel core extracted:
 * The slice, benches/slice.sp in place of spice/column.sp under the channel's own sources: the code
   driver, rows 0, 30 and 31 with their row drivers and cores, and rows 1 to 29 and the column wire
   lumped as 29 idle pixels and 32 wire pieces on col. Five transients at the nominal gain code (6): row
-  0 at the nominal offset code (5) with Csol 10 and 150 fF, row 0 without excitation at offset codes 0
-  and 5, and row 31 after row 30. In each the measured read follows two reads of the previous row, not one as in the tester. The
+  0 at the nominal offset code (6) with Csol 10 and 150 fF, row 0 without excitation at offset codes 0
+  and 6, and row 31 after row 30. In each the measured read follows two reads of the previous row, not one as in the tester. The
   lumped capacitance holds col near ground while the supply ramps, where the idle pixels of the full
   column lift it to about 0.9 V, so the first read of a slice run ends far out of range and the buffer
   would carry some of it into the next read.

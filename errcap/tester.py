@@ -35,7 +35,7 @@ SENSING_ROW = 0
 REFERENCE_ROWS = ((30, 7), (31, 35))  # row, unit cells
 MONITOR_UNITS = 35
 NOMINAL_GAIN = 6
-NOMINAL_OFFSET = 6
+NOMINAL_OFFSET = 5
 
 # Cf0, the gain LSB and the offset LSB in monitor unit cells, from the pixel bench at tt (extracted core);
 # Cf0 and the trim units are not built from U, so these move a little over the capacitor corners, and the
@@ -57,15 +57,18 @@ RUNNING, HELD = "running", "held"
 # closes, 32.5 ns later. The trim aims the held output this much below the target.
 START_SHIFT = 0.0127
 
-# The read phases run from power-up, and the previous row in scan order is read twice before the first
-# measured read, so that every measured read follows a read, as in a running array. The bias filters take
-# about 600 ns to settle within 0.5 mV at ss; after a quiet 200 ns a first read at ss with the capacitors
-# low read 9 mV off, after one read 2.7 mV, after two 0.05 mV (doc/notes/warm-up-reads.md).
-READS_FIRST = 400e-9
+# The read phases run from power-up, and the previous row in scan order is read once before the first
+# measured read, so that every measured read follows a read, as in a running array. Against five reads
+# before it, the reference slope then reads within 0.15% at tt and 0.24% at ss with the capacitors low,
+# where 200 ns with the phases stopped left it 0.42% and 1.8% low; a first read of the sensing row
+# reads within 0.1 mV at tt, 1.2 mV at ff and 2.7 mV at ss, and its start level 3 mV high
+# (doc/notes/warm-up-reads.md). The sweep leads with a read of row 31, so that each of its points
+# follows two reads.
+READS_FIRST = 200e-9
 
 # A lone read of the sensing row at tt after 200 ns with the previous row selected and the phases
 # stopped agrees with one after five reads within 0.13 mV at the output and 0.03 mV at the hold, so the
-# offset bench, which makes only such reads, starts its reads there.
+# benches that make only such reads at tt start them there.
 QUIET_FIRST = 200e-9
 
 # largest time step; the default of the 0.5 ns print step costs a third more time points and moves a
@@ -105,6 +108,8 @@ class Bench:
 
     def __init__(self, folder, header, netlist, quiet_start=False):
         self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header_path = Path(header)
         self.header = Path(header).read_text()
         self.netlist = Path(netlist)
         self.runs = 0
@@ -341,7 +346,9 @@ def sweep(bench, conditions, gain, offset):
     """The five Csol points as one scan of consecutive sensing rows, each on its own Csol."""
     rows = tuple(SENSING_ROW + index for index in range(len(CSOL_POINTS)))
     reference = ("reference", "v(xchannel.xhref.hold)")
-    reads = bench.scan("sweep", conditions, rows, gain, offset, CSOL_POINTS, probes=[reference])
+    leading = (SENSING_ROW - 1) % ROWS
+    reads = bench.scan("sweep", conditions, (leading,) + rows, gain, offset, (80e-15,) + CSOL_POINTS,
+                       probes=[reference])[1:]
     readings, starts, references = [], [], []
     for csol, read in zip(CSOL_POINTS, reads):
         readings.append(read.reading)
@@ -390,7 +397,11 @@ def main_mismatch():
     gain, error, _, _, after = trim_gain(bench, trimming, then=(low, RUNNING) if corner == trimming else None)
     if after is None:
         after = bench.read("sensing_low", corner, SENSING_ROW, gain, NOMINAL_OFFSET, csol=low)
-    last = bench.read("sensing_high", corner, SENSING_ROW, gain, NOMINAL_OFFSET, csol=high)
+
+    # the lone read at tt starts after the quiet selection of the row before it
+    lone = Bench(bench.folder / "lone", bench.header_path, bench.netlist, quiet_start=corner_process() == "tt")
+    last = lone.read("sensing_high", corner, SENSING_ROW, gain, NOMINAL_OFFSET, csol=high)
+    bench.runs += lone.runs
     slope = (last.reading - after.reading) / (high - low)
     print(f"sens_mv_per_ff = {slope * 1e-12:.4f}")
     print(f"reference_error_pct = {error * 100:.3f}")
@@ -398,9 +409,16 @@ def main_mismatch():
     print(f"simulations = {bench.runs}")
 
 
+def corner_process():
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if not process:
+        raise SimulationError("not run by signoff: SIGNOFF_PROCESS unset")
+    return process
+
+
 def main_offset():
     # the offset bench reads only the sensing row, alone, at tt
-    process = os.environ.get("SIGNOFF_PROCESS")
+    process = corner_process()
     if process != "tt":
         raise SimulationError(f"the offset bench starts its reads after a quiet 200 ns, which holds at tt only, "
                               f"not at process {process}")

@@ -81,26 +81,32 @@ open_pdks (sky130A under `$PDK_ROOT`), OpenROAD-flow-scripts with OpenROAD and Y
 specification. Only a last line of SIGNOFF PASS from `signoff` is a sign-off; SIGNOFF OPEN means that
 every failing item is on the pending list (signoff/pending).
 
-On a fresh machine with those tools and `PDK_ROOT` set, these commands do the work:
+On a fresh machine with those tools and `PDK_ROOT` set, these commands do the work; each builds what it
+uses:
 
 ```
-make layout   # the drawn pixel core, from its Magic script
-make trim     # netlists, then the production trim of one column at the typical corner
+make trim     # netlists, the drawn core and its extraction, then the production trim at the typical corner
 make test     # netlists and the Python tests
+make layout   # the drawn pixel core alone, from its Magic script
 make logic    # the sequencer's testbenches in Icarus
 ```
+
+The benches simulate the drawn core as `make extracted` leaves it: Magic's extraction from signoff
+(`signoff extract`), with the fingers of each transistor merged into one instance of as many fingers,
+which reads the same to 0.1 uV and saves a fifth of the CPU time of a channel run.
 
 `make flow` takes the read sequencer through the OpenROAD flow into build/flow/ and times it at the slow
 and fast corners (errcap architecture, section Sequencer flow). `make trim CORNER=slow` trims at another
 corner, `make sim BENCH=channel CORNER=tt` runs one bench at one corner, and `make review` runs the design-review benches at the three corners and writes
 doc/review_results.rst. `make crossings` runs each block's shortest bench and the trim at the crossings of
-the specification's ranges (doc/crossings.rst), and `make mismatch` runs the mismatch bench over twelve
-samples of another draw (doc/mismatch.rst); both take longer than CI allows. `make model-tables` and
+the specification's ranges (doc/crossings.rst), `make mismatch` runs the mismatch bench over twelve
+samples of another draw (doc/mismatch.rst), and `make offset-sweep` reads the start level at every
+offset code at the three corners (doc/offset_sweep.rst); all three take longer than CI allows. `make model-tables` and
 `make model-scan` write the real-number model's code tables and a column scan at the three corners
 (doc/model_tables.rst, doc/model_scan.rst); the model itself is described in the document Real-number
 model. Continuous integration
-(`.ci/run`) builds the netlists and the layout, runs `make test`, runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending.
+(`.ci/run`) builds the netlists, the layout and its extraction, runs `make test`, runs `signoff run` on
+every configuration in signoff/ and prints signoff/pending. Its CPU time is recorded in doc/cpu_time.rst.
 
 ## Layout of the repository
 

@@ -13,16 +13,16 @@ The trim now reads the start level with the excitation held: the rising edge com
 read, and the falling edge of the measured read is skipped (benches/supplies.sp, excitation_held). The
 signal hold then carries the residue, and until 79 ns its waveform is the running read's. It goes on
 tracking the solution resistance's drift until it closes at 112.5 ns, so the held output lies below the
-judged level by that drift. The trim bench's held reads at the trimmed codes gave the following (binary
-arrays, extracted core, 1.80 V and 27 C).
+judged level by that drift. The trim bench's held reads at the trimmed codes, with every read after two
+reads of the previous row, gave the following (binary arrays, extracted core, 1.80 V and 27 C).
 
 | corner | gain code | offset code | held output (V) | hold before the edge (V) | difference (mV) |
 |---|---|---|---|---|---|
-| tt | 6 | 5 | 0.2968 | 0.3082 | 11.4 |
-| slow | 2 | 4 | 0.2952 | 0.3097 | 14.5 |
-| fast | 11 | 7 | 0.2845 | 0.2934 | 8.9 |
+| tt | 6 | 5 | 0.2975 | 0.3095 | 12.0 |
+| slow | 2 | 4 | 0.2963 | 0.3136 | 17.3 |
+| fast | 11 | 7 | 0.2843 | 0.2931 | 8.8 |
 
-The tester aims the held output 11.6 mV below 0.30 V (START_SHIFT in errcap/tester.py), the mean of the
-three, so the aim is within 3 mV of the judged level at every corner. Far from the trimmed codes the
-difference grows (24.9 mV at slow with the output at 0.229 V), so a code that the first read misses by
-several steps is read again before it is kept.
+The tester aims the held output 12.7 mV below 0.30 V (START_SHIFT in errcap/tester.py), the mean of the
+three, so the aim is within 5 mV of the judged level at every corner, against a step of 14 to 24 mV.
+Far from the trimmed codes the difference grows (24.9 mV at slow with the output at 0.229 V), so a code
+that the first read misses by several steps is read again before it is kept.

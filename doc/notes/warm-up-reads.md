@@ -25,3 +25,14 @@ has.
 
 The tester's runs now start the read phases at power-up and read the previous row in scan order twice
 before the first measured read, as the model's slice runs already did. The runs are 200 ns longer.
+
+At tt a lone read of row 0 after the quiet 200 ns agreed with one after five reads within 0.13 mV at the
+output and 0.03 mV at the hold (gain code 6, offset code 5, held excitation), while the reference scan's
+first read put the reference slope 0.42% low. The offset bench, whose every read is such a lone read of
+row 0 at tt, therefore keeps the quiet 200 ns and saves a third of its CPU time.
+
+With every read after reads, a sensing pixel reads 0.992 of the references' slope times the electrode's
+compression at the three corners (0.9917 at tt, 0.9916 at slow and 0.9934 at fast, the last two at the
+corner's supply and temperature after a trim at 1.80 V and 27 C). The first reads had hidden this: at tt
+they lowered the reference slope by 0.42% and so brought the two within 0.5%. The trim's target carries
+the ratio.
