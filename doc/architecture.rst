@@ -312,11 +312,12 @@ Every measured read follows the selection of the row before it in scan order, be
 cascode gates take their charge from the shared bias lines at the start of its reset. The channel bench
 reads row 0 in full before the measured row 1, because a scan of the sequencer starts at row 0. In the
 tester's runs the read phases start at power-up and the row before the first measured one (row 29
-before row 30, row 31 before row 0) is read twice, because the bias filters settle slowly at ss: after
-200 ns with the phases stopped a first read at ss with the capacitors low read 9 mV off
-(doc/notes/warm-up-reads.md). The offset bench, which reads only row 0, alone and at tt, keeps the previous
-row selected with the phases stopped for 200 ns instead, which agrees there with five reads within
-0.13 mV. Further rows of a scan follow the read of the row before them, as in operation. A bench read
+before row 30, row 31 before row 0) is read once; the sweep leads with a read of row 31, so that each of
+its points follows two reads. After 200 ns with the phases stopped instead, a first read at ss with the
+capacitors low read 9 mV off and the reference slope 1.8% low, because the bias filters settle slowly
+at ss (doc/notes/warm-up-reads.md). The lone reads of row 0 at tt (the offset bench and the mismatch
+bench's 150 fF read) keep the previous row selected with the phases stopped for 200 ns, which puts the
+start level closer there. Further rows of a scan follow the read of the row before them, as in operation. A bench read
 therefore comes within 1.6 us of power-up,
 while in a running array an idle input holds the trip point of its last reset and Rsol has long since let
 Csol settle (50 us through the two 10 pF capacitors). The tester's benches therefore start every sensing

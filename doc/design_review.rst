@@ -314,10 +314,11 @@ breaks.
        to settle at ss. The low references had also hidden that a sensing pixel reads 0.992 of the
        references' slope times the electrode's compression.
      - serious
-     - The tester's runs read the previous row twice from power-up before the first measured read, which
-       agrees with five reads within 0.25 mV at tt, ss and ff; the offset bench's lone reads of row 0 at
-       tt keep the quiet 200 ns, which agrees there within 0.13 mV (doc/notes/warm-up-reads.md). The
-       trim's target carries the ratio of 0.992.
+     - The tester's runs read the previous row once from power-up before the first measured read, at the
+       same CPU time, which brings the reference slope within 0.24% of five reads; the sweep leads with a
+       read of row 31, so that each point follows two reads; lone reads of row 0 at tt keep the quiet
+       200 ns, which is closer there for the start level (doc/notes/warm-up-reads.md). The trim's target
+       carries the ratio of 0.992.
      - trim, mismatch and offset benches (signoff run); ``make crossings``.
    * - R9
      - With ff transistors and the capacitors high the target falls mid-step between codes 1 and 2, a

@@ -66,10 +66,10 @@ START_SHIFT = 0.0127
 # follows two reads.
 READS_FIRST = 200e-9
 
-# A lone read of the sensing row at tt after 200 ns with the previous row selected and the phases
-# stopped agrees with one after five reads within 0.13 mV at the output and 0.03 mV at the hold, so the
-# benches that make only such reads at tt start them there.
-QUIET_FIRST = 200e-9
+# A lone held read of the sensing row at tt after 100 ns with the previous row selected and the phases
+# stopped agrees with one after five reads within 0.8 mV at the output and 0.4 mV at the hold, closer
+# than after one read (4 mV at the hold), so the lone reads of the sensing row at tt start there.
+QUIET_FIRST = 100e-9
 
 # largest time step; the default of the 0.5 ns print step costs a third more time points and moves a
 # reading by 0.1 mV at most
@@ -186,6 +186,14 @@ class Bench:
                 self.reads[key] = read
         return [self.reads[key] for key in keys]
 
+    def deck(self, name, conditions, body):
+        lines = [f"errcap tester {name}", self.deck_header(conditions), f".include {self.netlist}"]
+        lines += [f".include {ROOT / source}" for source in SOURCES]
+        lines += [body, ".end", ""]
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join(lines))
+        return deck
+
     def simulate(self, name, conditions, rows, gain, offset, csols, excitation, probes, sweep=False):
         if not rows or any((b - a) % ROWS != 1 for a, b in zip(rows, rows[1:])):
             raise SimulationError(f"rows {rows} are not consecutive in scan order")
@@ -233,6 +241,141 @@ class Bench:
                      signal=values[f"out_signal{index}"], start=values[f"hold_start{index}"],
                      probed={probe: values[f"{probe}{index}"] for probe, _ in probes})
                 for index in range(len(rows))]
+
+
+class Session:
+    """ngspice in pipe mode, for a run that the tester stops, changes and resumes."""
+
+    def __init__(self, folder, deck, timeout=1800):
+        self.log = (Path(folder) / f"{Path(deck).stem}.log").open("w")
+        self.timeout = timeout
+        self.marks = 0
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.send(f"source {Path(deck).name}")
+
+    def send(self, *commands):
+        self.marks += 1
+        mark = f"session_mark_{self.marks}"
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {mark}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SimulationError(f"ngspice session: {error}") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise SimulationError(f"ngspice session ended before {mark}; {'; '.join(lines[-3:])}")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line.rstrip())
+        errors = [line for line in lines if re.match(r"\s*(ngspice \d+ -> )?(error|.*\bfailed\b)", line, re.I)]
+        if errors:
+            self.close()
+            raise SimulationError(f"ngspice session: {'; '.join(errors[:3])}")
+        return "\n".join(lines)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+        self.log.close()
+
+
+class RereadBench(Bench):
+    """Held reads of one row at one gain code, where the offset code of the second read depends on the
+    first: the run selects the row for two reads, stops after the first, sets the new code on the pins
+    (0.2 ns edges through their 1 kOhm, 15 ns into the second read's reset) and goes on. Any other read
+    is a run of its own."""
+
+    SLOTS = 2
+
+    def __init__(self, folder, header, netlist, quiet_start=False):
+        super().__init__(folder, header, netlist, quiet_start)
+        self.session = None
+
+    def read(self, name, conditions, row, gain, offset, csol=80e-15, excitation=RUNNING, probes=()):
+        key = (conditions, row, gain, offset, csol, excitation, tuple(probes))
+        if key in self.reads:
+            return self.reads[key]
+        if excitation != HELD or probes:
+            return super().read(name, conditions, row, gain, offset, csol, excitation, probes)
+        state = self.session
+        if state is None:
+            read = self.start(name, conditions, row, gain, offset, csol)
+        elif state["plan"] == (conditions, row, gain, csol) and state["slot"] < self.SLOTS:
+            read = self.carry_on(offset)
+        else:
+            self.finish()
+            return super().read(name, conditions, row, gain, offset, csol, excitation, probes)
+        self.reads[key] = read
+        return read
+
+    def times(self, slot):
+        start = (QUIET_FIRST if self.quiet_start else READS_FIRST) + slot * timing.READ
+        at_reference, at_signal = (start + at for at in timing.reading_times(0))
+        return start, at_reference, at_signal, start + timing.excitation_edge(0)
+
+    def measure(self, slot):
+        _, at_reference, at_signal, edge = self.times(slot)
+        output = self.session["run"].send(
+            f"meas tran out_reference{slot} find v(out) at={at_reference:.6g}",
+            f"meas tran out_signal{slot} find v(out) at={at_signal:.6g}",
+            f"meas tran hold_start{slot} find v(xchannel.xhsig.hold) at={edge - 1e-9:.6g}")
+        values = self.measures(output, [f"out_reference{slot}", f"out_signal{slot}", f"hold_start{slot}"])
+        self.session["slot"] = slot + 1
+        if self.session["slot"] == self.SLOTS:
+            self.finish()
+        return Read(reading=values[f"out_signal{slot}"] - values[f"out_reference{slot}"],
+                    signal=values[f"out_signal{slot}"], start=values[f"hold_start{slot}"], probed={})
+
+    def start(self, name, conditions, row, gain, offset, csol):
+        first = QUIET_FIRST if self.quiet_start else READS_FIRST
+        _, _, at_signal, edge = self.times(0)
+        electrode = f".param csol_row{row}={csol:.6g}" if row < REFERENCE_ROWS[0][0] else ""
+        body = "\n".join([
+            ".option klu",
+            f".param first_row={row} previous_row={(row - 1) % ROWS} scan_reads=1 first_row_slots={self.SLOTS}",
+            f".param row_change={first:.6g} gain_code={gain} offset_code={offset}",
+            electrode,
+            f".param excitation={EXCITATION} excitation_held={edge:.6g} preroll={first if self.quiet_start else 0:.6g}",
+        ])
+        deck = self.deck(name, conditions, body)
+        run = Session(self.folder, deck)
+        self.runs += 1
+        self.session = {"run": run, "plan": (conditions, row, gain, csol), "slot": 0, "code": offset}
+        _, _, last_signal, _ = self.times(self.SLOTS - 1)
+        run.send("save v(out) v(xchannel.xhsig.hold)", f"stop when time > {at_signal + 0.5e-9:.6g}",
+                 f"tran 0.5n {last_signal + 1e-9:.6g} 0 {TIME_STEP:.6g} uic")
+        return self.measure(0)
+
+    def carry_on(self, offset):
+        slot = self.session["slot"]
+        start, _, at_signal, edge = self.times(slot)
+        commands = ["delete all"]
+        for position in range(4):
+            step = ((offset >> position) & 1) - ((self.session["code"] >> position) & 1)
+            commands.append(f"alter @vo{position}_sweep[pulse] = [ 0 {step * float(self.header_vdd()):.6g} "
+                            f"{start + 15e-9:.6g} 0.2n 0.2n 1 2 ]")
+        commands += [f"alter @vexc_held[pulse] = [ 0 {EXCITATION:.6g} {edge:.6g} 1n 1n 49n 1 ]",
+                     f"stop when time > {at_signal + 0.5e-9:.6g}", "resume"]
+        self.session["run"].send(*commands)
+        return self.measure(slot)
+
+    def header_vdd(self):
+        return re.search(r"^\.param\s+vdd\s*=\s*(\S+)", self.deck_header(self.session["plan"][0]), re.M).group(1)
+
+    def finish(self):
+        if self.session is not None:
+            self.session["run"].close()
+            self.session = None
 
 
 def log(message):
@@ -360,14 +503,13 @@ def sweep(bench, conditions, gain, offset):
     return slope, inl, max(starts, key=lambda start: abs(start - START_TARGET)), min(references)
 
 
-def environment(quiet_start=False):
+def environment(quiet_start=False, kind=Bench):
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
     corner = Conditions(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    bench = Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                  quiet_start)
+    bench = kind(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], quiet_start)
     return bench, corner
 
 
@@ -422,10 +564,11 @@ def main_offset():
     if process != "tt":
         raise SimulationError(f"the offset bench starts its reads after a quiet 200 ns, which holds at tt only, "
                               f"not at process {process}")
-    bench, corner = environment(quiet_start=True)
+    bench, corner = environment(quiet_start=True, kind=RereadBench)
     offset, trimmed, nominal = trim_offset(bench, corner, NOMINAL_GAIN, offset_step(NOMINAL_GAIN))
 
     # the row judges the hold just before the excitation edge, which a held read shares with a running one
+    bench.finish()
     print(f"start_v = {trimmed.start:.4f}")
     print(f"start_untrimmed_v = {nominal.start:.4f}")
     print(f"offset_code = {offset}")

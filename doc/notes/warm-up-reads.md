@@ -23,13 +23,24 @@ has.
 | two reads of the previous row | -70.20 | 396.57 |
 | five reads of the previous row | -70.15 | 396.03 |
 
-The tester's runs now start the read phases at power-up and read the previous row in scan order twice
-before the first measured read, as the model's slice runs already did. The runs are 200 ns longer.
+Five reads cost 800 ns more a run than the quiet 200 ns, and two reads 200 ns more, which the CI
+budget does not hold over the trim, mismatch and offset benches. One read of the previous row, started
+with the phases at power-up, costs the same as the quiet 200 ns. Against five reads it gives:
 
-At tt a lone read of row 0 after the quiet 200 ns agreed with one after five reads within 0.13 mV at the
-output and 0.03 mV at the hold (gain code 6, offset code 5, held excitation), while the reference scan's
-first read put the reference slope 0.42% low. The offset bench, whose every read is such a lone read of
-row 0 at tt, therefore keeps the quiet 200 ns and saves a third of its CPU time.
+| reads | case | one read | quiet 200 ns |
+|---|---|---|---|
+| reference slope (rows 31 less 30) | tt, gain code 6 | +0.15% | -0.42% |
+| reference slope | ss, capacitors low, gain code 11 | +0.24% against two reads | -1.8% against two reads |
+| row 0 at 10 fF, first of a sweep | tt | -0.08 mV | +0.13 mV |
+| row 0 at 10 fF, first of a sweep | ff, capacitors low | +1.2 mV | +1.8 mV |
+| row 0 at 10 fF, first of a sweep | ss, capacitors low | -2.7 mV | +9.1 mV |
+| row 0 start level, first of a sweep | tt | +3.3 mV | -1.0 mV |
+
+The tester's runs therefore start the read phases at power-up and read the previous row in scan order
+once before the first measured read, so that every measured read follows a read. The sweep leads with a
+read of row 31, so that each of its five points follows two reads and its first point carries no
+first-read error. The offset bench and the mismatch bench's lone read of row 0, which run at tt only,
+keep the quiet 200 ns, which puts the first read's start level 1.0 mV low there rather than 3.3 mV high.
 
 With every read after reads, a sensing pixel reads 0.992 of the references' slope times the electrode's
 compression at the three corners (0.9917 at tt, 0.9916 at slow and 0.9934 at fast, the last two at the
