@@ -463,9 +463,16 @@ def trim_offset(bench, conditions, gain, step, first=None):
     log(f"held start {nominal.signal:.4f} V at code {NOMINAL_OFFSET} (hold {nominal.start:.4f} V before the edge), "
         f"step {step * 1e3:.2f} mV, code {offset}: {trimmed.signal:.4f} V (hold {trimmed.start:.4f} V)")
 
-    # a code that the step's estimate puts one off is caught by the verify read
+    # a verify read that misses by more than half a step gives the code again from the step that the
+    # two reads measured, or from the design's step if they share a code
     if abs(trimmed.signal - aim) > 0.5 * step:
-        neighbour = offset + (1 if trimmed.signal > aim else -1)
+        measured = (nominal.signal - trimmed.signal) / (offset - NOMINAL_OFFSET) if offset != NOMINAL_OFFSET else step
+        try:
+            neighbour = offset_code(trimmed.signal, offset, measured if measured > 0 else step, aim)
+        except TrimError:
+            neighbour = offset
+        if neighbour == offset:
+            neighbour = offset + (1 if trimmed.signal > aim else -1)
         if 0 <= neighbour <= 15:
             level = start_level(bench, conditions, gain, neighbour)
             log(f"code {neighbour}: {level.signal:.4f} V (hold {level.start:.4f} V)")
@@ -562,7 +569,7 @@ def main_offset():
     # the offset bench reads only the sensing row, alone, at tt
     process = corner_process()
     if process != "tt":
-        raise SimulationError(f"the offset bench starts its reads after a quiet 200 ns, which holds at tt only, "
+        raise SimulationError(f"the offset bench starts its reads after a quiet 100 ns, which holds at tt only, "
                               f"not at process {process}")
     bench, corner = environment(quiet_start=True, kind=RereadBench)
     offset, trimmed, nominal = trim_offset(bench, corner, NOMINAL_GAIN, offset_step(NOMINAL_GAIN))

@@ -89,3 +89,28 @@ def test_held_excitation_fills_the_low_half_period():
     rise, fall, width, period = running
     assert held[0] == fall and held[1] == rise
     assert held[2] == "49n" and width == "49n" and period == "100n"
+
+
+class LevelBench:
+    """Held reads whose output falls by a fixed step a code; the hold sits 12.7 mV above the output."""
+
+    def __init__(self, at_zero, step):
+        self.at_zero, self.step, self.codes = at_zero, step, []
+
+    def read(self, name, conditions, row, gain, offset, csol=80e-15, excitation=None, probes=()):
+        from errcap.tester import Read
+        self.codes.append(offset)
+        level = self.at_zero - offset * self.step
+        return Read(reading=0.0, signal=level, start=level + 0.0127, probed={})
+
+
+@pytest.mark.parametrize("design_step", [0.018, 0.012, 0.027])
+def test_offset_trim_finds_the_nearest_code_when_the_step_estimate_is_off(design_step):
+    from errcap.tester import NOMINAL_OFFSET, START_SHIFT, START_TARGET, trim_offset
+    bench = LevelBench(at_zero=0.40, step=0.018)
+    offset, trimmed, nominal = trim_offset(bench, Conditions(1.8, 27.0), 6, design_step)
+    aim = START_TARGET - START_SHIFT
+    best = min(range(16), key=lambda code: abs(0.40 - code * 0.018 - aim))
+    assert offset == best
+    assert nominal.signal == pytest.approx(0.40 - NOMINAL_OFFSET * 0.018)
+    assert len(bench.codes) <= 3

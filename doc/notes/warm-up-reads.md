@@ -40,7 +40,10 @@ The tester's runs therefore start the read phases at power-up and read the previ
 once before the first measured read, so that every measured read follows a read. The sweep leads with a
 read of row 31, so that each of its five points follows two reads and its first point carries no
 first-read error. The offset bench and the mismatch bench's lone read of row 0, which run at tt only,
-keep the quiet 200 ns, which puts the first read's start level 1.0 mV low there rather than 3.3 mV high.
+keep the phases stopped before their read, which puts the first read's start level 1.0 mV low there
+rather than 3.3 mV high, for one excitation period (100 ns): a held read at tt (mismatch sample 1, gain code
+6, offset code 5) then agreed with one after five reads within 0.76 mV at the output and 0.44 mV at the
+hold, where 200 ns gave 0.45 and 1.23 mV.
 
 With every read after reads, a sensing pixel reads 0.992 of the references' slope times the electrode's
 compression at the three corners (0.9917 at tt, 0.9916 at slow and 0.9934 at fast, the last two at the
