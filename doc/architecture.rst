@@ -83,7 +83,7 @@ MIM model adds 0.15 um plus or minus 0.095 um to the width and to the length, on
 of 11.5%, so U moves by +28% and -23% between the capacitor corners (4.46 fF at slow, 2.67 fF at fast). A
 feedback capacitor of 14 U would move the untrimmed sensitivity by the same amount, which is as wide as
 the window of 2.25 to 3.75 mV/fF that the untrimmed function must meet. Cf0 is therefore two large MIMs
-(3.08 um, 20.8 fF each at tt), which move by about +18% and -16%.
+(3.13 um, 21.5 fF each at tt), which move by about +18% and -16%.
 
 The gain code must then cover the spread of the feedback capacitor that the target needs, relative to
 Cf0, over every process and capacitor corner and their crossings. The trim bench needs about 58 to 61.5 fF,
@@ -152,7 +152,7 @@ Trim
 ----
 
 The gain and the start level are trimmed per column, in that order, because the offset step scales with
-Cf. The nominal codes (gain 6, offset 6) are the codes that the trim sets at tt. The tester reads the
+Cf. The nominal codes (gain 6, offset 5) are the codes that the trim sets at tt. The tester reads the
 scribe-line monitor (35 U) with its capacitance meter, then reads the two reference pixels and, as the
 next row of the same scan, the sensing row 0, at nominal codes. It computes the gain code from the
 reference slope and the design's Cf0 and LSB in unit cells, and when the code is not the nominal one it
@@ -311,20 +311,20 @@ accepted, and any other error fails the run.
 Every measured read follows the selection of the row before it in scan order, because the woken pixel's
 cascode gates take their charge from the shared bias lines at the start of its reset. The channel bench
 reads row 0 in full before the measured row 1, because a scan of the sequencer starts at row 0. In the
-tester's runs the read phases start at power-up and the row before the first measured one (row 29
-before row 30, row 31 before row 0) is read once; the sweep leads with a read of row 31, so that each of
-its points follows two reads. After 200 ns with the phases stopped instead, a first read at ss with the
-capacitors low read 9 mV off and the reference slope 1.8% low, because the bias filters settle slowly
-at ss (doc/notes/warm-up-reads.md). The lone reads of row 0 at tt (the offset bench and the mismatch
-bench's 150 fF read) keep the previous row selected with the phases stopped for 200 ns, which puts the
-start level closer there. Further rows of a scan follow the read of the row before them, as in operation. A bench read
-therefore comes within 1.6 us of power-up,
-while in a running array an idle input holds the trip point of its last reset and Rsol has long since let
-Csol settle (50 us through the two 10 pF capacitors). The tester's benches therefore start every sensing
-input at 0.6 V, a typical trip point, and the channel bench the inputs of the rows it reads. Started at
-0 V, about 0.4 V would stay across Csol after the first reset, and Rsol would feed 40 nA into the virtual
-ground through the read, which adds 40 mV to every reading and lowers the sensing pixel's slope by 0.9%
-against its references, an error that a running array does not have.
+tester's runs the read phases start at power-up and the row before the first measured one (row 29 before
+row 30, row 31 before row 0) is read once; the sweep leads with a read of row 31, so that each of its
+points follows two reads. After 200 ns with the phases stopped instead, a first read at ss with the
+capacitors low read 9 mV off and the reference slope 1.8% low, because the bias filters settle slowly at
+ss (doc/notes/warm-up-reads.md). The lone reads of row 0 at tt (the offset bench and the mismatch bench's
+150 fF read) keep the previous row selected with the phases stopped for 100 ns, one excitation period,
+which puts the start level closer there. Further rows of a scan follow the read of the row before them, as
+in operation. A bench read therefore comes within 1.6 us of power-up, while in a running array an idle
+input holds the trip point of its last reset and Rsol has long since let Csol settle (50 us through the
+two 10 pF capacitors). The tester's benches therefore start every sensing input at 0.6 V, a typical trip
+point, and the channel bench the inputs of the rows it reads. Started at 0 V, about 0.4 V would stay
+across Csol after the first reset, and Rsol would feed 40 nA into the virtual ground through the read,
+which adds 40 mV to every reading and lowers the sensing pixel's slope by 0.9% against its references, an
+error that a running array does not have.
 
 Pixel core layout
 -----------------

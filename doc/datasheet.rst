@@ -38,7 +38,7 @@ out                    analog     buffer output, 2 pF load
 ibias                  analog     bias current input, 20 uA into the bias cell
 vref                   analog     reference level for the column after reset, 0.35 V
 vaux                   analog     offset-array plate level, 0.6 V
-vpre                   analog     buffer precharge level, 0.6 V
+vpre                   analog     precharge level of the buffer and its 2 pF load, 0.6 V
 mon_top, mon_bot       analog     scribe-line monitor, 35 unit cells, for the tester's capacitance meter
 g0 to g3               input      gain code, static after the trim
 o0 to o3               input      offset code, static after the trim
@@ -65,7 +65,8 @@ solution capacitance Csol      10 to 150 fF, through the electrode's 10 pF refer
                                and 10 pF double layer, with Rbulk 1 kOhm and Rsol 10 MOhm
 excitation                     200 mV, 10 MHz, 1 ns edges, through 50 ohm
 bias current                   20 uA
-vref, vaux, vpre               0.35 V, 0.6 V, 0.6 V
+vref, vaux                     0.35 V, 0.6 V
+vpre                           0.6 V, through at most 50 ohm
 clock                          200 MHz, one read of 200 ns a row
 output load                    2 pF
 =============================  ==========================================================
@@ -80,7 +81,7 @@ reference hold (125 to 162.5 ns) and the signal hold (172.5 to 210 ns), each aft
 The sequencer scans rows 0 to 31 after a start, one read a row, and continues while start is held.
 
 The trim runs once a column at 1.80 V and 27 C. The tester reads the monitor, reads both reference pixels
-at the nominal codes (gain 8, offset 7), sets the gain code that brings their slope to the target, reads
+at the nominal codes (gain 6, offset 5), sets the gain code that brings their slope to the target, reads
 them again to verify, and then sets the offset code that brings the start level to 0.30 V. A code outside
 0 to 15 or a reading outside its window stops the trim with an error.
 
@@ -112,7 +113,7 @@ holds and of the buffer input's precharge.
    * - function_typical
      - at least 2.25, at most 3.75
      - mV/fF
-     - 2.79
+     - 2.996
      -
      -
      -
@@ -121,18 +122,18 @@ holds and of the buffer input's precharge.
    * - function
      - at least 2.25, at most 3.75
      - mV/fF
-     - 2.79
-     - 2.366
-     - 3.272
+     - 2.996
+     - 2.549
+     - 3.517
      -
      - extracted core
      - met
    * - sensitivity
      - at least 2.91, at most 3.09
      - mV/fF
-     - 2.99
-     - 2.944
-     - 2.971
+     - 3.006
+     - 3.019
+     - 3.004
      -
      - extracted core
      - met
@@ -142,28 +143,28 @@ holds and of the buffer input's precharge.
      -
      -
      -
-     - 2.977 to 3.002 (5 samples at tt)
+     - 3 to 3.021 (5 samples at tt)
      - extracted core
      - met
-   * - settling
+   * - settling [#codes]_
      - at most 30
      - ns
-     - 23.41
-     - 16.57
-     - 26
+     - 25.27
+     - 22.45
+     - 27.2
      -
      - extracted core
      - met
-   * - settling_stretch
+   * - settling_stretch [#codes]_
      - at most 15
      - ns
-     - 23.41
-     - 16.57
-     - 26
+     - 25.27
+     - 22.45
+     - 27.2
      -
      - extracted core
      - stretch goal, missed
-   * - buffer_settling
+   * - buffer_settling [#read]_
      - at most 40
      - ns
      - 29.85
@@ -184,9 +185,9 @@ holds and of the buffer input's precharge.
    * - linearity
      - at most 1
      - % FS
-     - 0.3807
-     - 0.2812
-     - 0.1291
+     - 0.4077
+     - 0.306
+     - 0.128
      -
      - extracted core
      - met
@@ -196,15 +197,15 @@ holds and of the buffer input's precharge.
      -
      -
      -
-     - 0.5161 to 0.5659 (tt temp=27, tt temp=85)
+     - 0.5059 to 0.5554 (tt temp=27, tt temp=85)
      - extracted core
      - met
    * - start_level
      - at least 0.25, at most 0.35
      - V
-     - 0.2909
-     - 0.3065
-     - 0.2812
+     - 0.3139
+     - 0.2847
+     - 0.2926
      -
      - extracted core
      - met
@@ -214,42 +215,42 @@ holds and of the buffer input's precharge.
      -
      -
      -
-     - 0.2939 to 0.308 (20 samples at tt)
+     - 0.2861 to 0.315 (20 samples at tt)
      - extracted core
      - met
    * - supply_current
      - at most 350
      - uA
-     - 315
+     - 309.3
      -
      -
      -
      - extracted core
      - met
-   * - integrator_phase_margin
+   * - integrator_phase_margin [#levels]_
      - at least 55
      - deg
-     - 80.47
-     - 75.96
-     - 82.13
+     - 80.44
+     - 75.91
+     - 82.12
      -
      - row 0 schematic, idle rows extracted
      - met
    * - integrator_startup
      - at most 1000
      - ns
-     - 141.5
-     - 146.5
-     - 135.5
+     - 143.8
+     - 150.9
+     - 133.6
      -
      - row 0 schematic, idle rows extracted
      - met
    * - model_agreement
      - at most 2
      - %
-     - 0.023
-     - 1.391
-     - 0.498
+     - 0.373
+     - 1.075
+     - 1.216
      -
      - model fitted to block runs of the extracted core, against the extracted core
      - met
@@ -319,70 +320,74 @@ holds and of the buffer input's precharge.
    * - model_sensitivity
      - at least 2.91, at most 3.09
      - mV/fF
-     - 2.984
+     - 3.014
      -
      -
      -
      - model fitted to block runs of the extracted core, against the extracted core
      - met
 
+.. [#codes] At the nominal codes (gain 6, offset 5). The lower gain codes that the trim sets at the slow
+   corner settle more slowly.
+.. [#read] The buffer bench's read starts as its precharge ends, 2.5 ns before the sequencer's read.
+.. [#levels] At column levels of in + 0.2 V and in + 0.65 V. The margin is lower between them.
+
 .. end of results
 
 Spreads
 -------
 
-The spreads below are gathered from four kinds of run, all on the extracted pixel core: the signoff
+The spreads below are gathered from three kinds of run, all on the extracted pixel core: the signoff
 run at the three corners, ``make crossings`` at the crossings of the specification's ranges
 (doc/crossings.rst; its channel figures come from the bench's own phase sources, which have the
-sequencer's edges), the five and twenty fixed-seed mismatch samples of the signoff run at tt, and the
-twelve samples of another draw of ``make mismatch`` (doc/mismatch.rst). The untrimmed figures are at the
-nominal codes (gain 8, offset 7).
+sequencer's edges), and the five and twenty fixed-seed mismatch samples of the signoff run at tt. The
+untrimmed sensitivity is read at the nominal codes (gain 6, offset 5), and the untrimmed start level at
+offset code 5 with the gain code that the trim sets (6 for the mismatch samples).
 
 ==========================================  ===============  ===============  =============================
 figure                                      corners          crossings        mismatch at tt
 ==========================================  ===============  ===============  =============================
-untrimmed sensitivity (mV/fF)               2.366 to 3.272   2.320 to 3.302   not run
-untrimmed start level (V)                   0.263 to 0.311   0.257 to 0.313   0.285 to 0.300 (20 samples)
-trimmed sensitivity (mV/fF)                 2.944 to 2.990   2.975 to 3.021   2.977 to 3.002 (5 samples),
-                                                                              2.978 to 3.000 (12 samples)
-trimmed start level (V)                     0.281 to 0.307   0.272 to 0.311   0.294 to 0.308 (20 samples)
-linearity (% of full scale)                 0.13 to 0.38     0.15 to 0.27     not run
-gain code, offset code                      3 to 11, 5 to 8  2 to 11, 5 to 8  gain 6 (17 samples), offset
-                                                                              6 or 7 (20 samples)
+untrimmed sensitivity (mV/fF)               2.549 to 3.517   2.527 to 3.498   not run
+untrimmed start level (V)                   0.296 to 0.325   0.290 to 0.329   0.304 to 0.319 (20 samples)
+trimmed sensitivity (mV/fF)                 3.004 to 3.019   2.957 to 3.010   3.000 to 3.021 (5 samples)
+trimmed start level (V)                     0.285 to 0.314   0.287 to 0.316   0.286 to 0.315 (20 samples)
+linearity (% of full scale)                 0.13 to 0.41     0.17 to 0.27     not run
+gain code, offset code                      2 to 11, 5 to 7  2 to 12, 4 to 7  gain 6 (5 samples), offset
+                                                                              5 or 6 (20 samples)
 ==========================================  ===============  ===============  =============================
 
 The trim takes the untrimmed spread of the sensitivity, -15% to +17% about tt over the corners, to within
--1.9% and +0.7% of 3.0 mV/fF at every corner, crossing and sample, and the start level to within 29 mV
+-1.43% and +0.70% of 3.0 mV/fF at every corner, crossing and sample, and the start level to within 16 mV
 of 0.30 V.
 
-The real-number model (doc/model.rst) trims to the same codes as the transistors at tt and fast and one
-gain code lower at slow. Its trimmed sensitivity is 2.984 (tt), 3.014 (slow) and 2.985 mV/fF (fast),
-and at the model's codes it agrees with the transistors on the end-point sensitivity within 0.02%,
-1.39% and 0.50% (model bench of the signoff run).
+The real-number model (doc/model.rst) trims to the same gain codes as the transistors at the three
+corners, and to offset codes one higher at tt and two higher at fast. Its trimmed sensitivity is 3.014
+(tt), 3.004 (slow) and 3.040 mV/fF (fast), and at the model's codes it agrees with the transistors on the
+end-point sensitivity within 0.373%, 1.075% and 1.216% (model bench of the signoff run).
 
 Curves
 ------
 
-The curves are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) from the run folders
-that they name.
+The curves are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) from the signoff run that
+gives the results above and from the crossings record, as each plot names.
 
 .. image:: datasheet_reading.png
 
-The reading of row 0 against Csol after the trim, at each corner's own supply and temperature with the
-codes set at 1.80 V and 27 C (trim bench, extracted core). The lines are nearly straight, and the
-largest deviation from the best-fit line is given as linearity in the results.
+The reading against Csol after the trim, from rows 0 to 4 in one scan, each on its own Csol, at each
+corner's own supply and temperature with the codes set at 1.80 V and 27 C (trim bench, extracted core).
+The lines are nearly straight, and the largest deviation from the best-fit line is given as linearity in
+the results.
 
 .. image:: datasheet_settling.png
 
 Settling of the signal hold after the excitation edge, as the difference of the 150 fF and 10 fF reads
-against its value when the hold opens (channel bench with the sequencer, extracted core). The grey band
-is 1%, and the dashed line the 30 ns limit.
+against its value when the hold opens, at the nominal codes (channel bench with the sequencer, extracted
+core). The grey band is 1%, and the dashed line the 30 ns limit.
 
 .. image:: datasheet_trim_codes.png
 
-Gain and offset codes that the trim sets at the corners and crossings, and the gain codes of the
-mismatch samples of ``make mismatch`` (trim and mismatch benches, extracted core). No case needs code 0
-or 15.
+Gain and offset codes that the trim sets at the corners and crossings, and over the mismatch samples of
+the signoff run (trim, mismatch and offset benches, extracted core). No case needs code 0 or 15.
 
 .. image:: datasheet_noise.png
 

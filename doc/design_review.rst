@@ -12,7 +12,7 @@ Results of the review runs are in ``doc/review_results.rst`` (``make review``); 
 ``signoff run``.
 
 Severity: serious means a specification row or the function fails; moderate means a budget or margin
-breaks.
+breaks; minor means a document or a comment is wrong.
 
 .. list-table::
    :header-rows: 1
@@ -253,8 +253,8 @@ breaks.
        previous one by 0.013% of its reading, and a full read of the previous row before the first
        measured read moved the trimmed reference slope by 0.27% at tt, so the tester's runs keep the
        previous row selected but not read, because that read would double their CPU time
-       (doc/notes/reference-scan-first-read.md). The trim now reads 2.975 to 3.021 mV/fF at the four
-       crossings with codes 2 to 11.
+       (doc/notes/reference-scan-first-read.md). The trim now reads 2.957 to 3.010 mV/fF at the four
+       crossings with gain codes 2 to 12.
      - ``make crossings`` (doc/crossings.rst); ``make mismatch`` (doc/mismatch.rst); trim and mismatch
        benches (signoff run).
    * - D8
@@ -282,7 +282,7 @@ breaks.
        of one co-simulation, so that no run restarts it. XSPICE also lowers trtol to 1 when a code model is
        present; the deck sets it to 3, with which the figures stay within the bench's resolution of a run
        at a tenth of the time step (doc/notes/channel-one-run.md).
-     - channel bench (signoff run, three corners): 2.366 to 3.272 mV/fF against 2.320 to 3.302 with the
+     - channel bench (signoff run, three corners): 2.549 to 3.517 mV/fF against 2.527 to 3.498 with the
        bench's own sources at the crossings.
    * - D11
      - Icarus takes an unknown if condition as false, so a flop left out of the reset that reaches no
@@ -316,8 +316,8 @@ breaks.
      - serious
      - The tester's runs read the previous row once from power-up before the first measured read, at the
        same CPU time, which brings the reference slope within 0.24% of five reads; the sweep leads with a
-       read of row 31, so that each point follows two reads; lone reads of row 0 at tt keep the quiet
-       200 ns, which is closer there for the start level (doc/notes/warm-up-reads.md). The trim's target
+       read of row 31, so that each point follows two reads; lone reads of row 0 at tt keep a quiet
+       100 ns, which is closer there for the start level (doc/notes/warm-up-reads.md). The trim's target
        carries the ratio of 0.992.
      - trim, mismatch and offset benches (signoff run); ``make crossings``.
    * - R9
@@ -327,7 +327,7 @@ breaks.
      - moderate
      - No change. A smaller gain unit (1.22 um) would cut the worst half-step to 2.1% but would need codes
        0.8 to 14.1, leaving no code to spare for mismatch. The trim bench measures every term together:
-       the trimmed sensitivity is within 1.6% at the three corners and within the figures of
+       the trimmed sensitivity is within 0.7% at the three corners and within the figures of
        doc/crossings.rst at the crossings.
      - trim bench; ``make crossings``.
    * - R10
@@ -372,7 +372,7 @@ breaks.
      - Each bit is one, two or four cells of one gain unit (1.24 um), every unit reaches in by the same
        metal4 stub, and the series node of bit 0 runs clear of the code lines, with its two cells (1.31 um)
        sized so that bit 0 is half of bit 1 (doc/notes/trim-array-binary.md). Every bit is within 0.6 to
-       0.9% of its binary weight at the three corners, and the trim now reads 2.994 to 3.007 mV/fF. The
+       0.9% of its binary weight at the three corners, and the trim now reads 3.004 to 3.019 mV/fF. The
        largest step stays at 4.2 to 4.8% of Cf, at code 0: fifteen steps of at most 3% span at most
        1.03^15 = 1.558, so no 4-bit array meets that aim and the range row (1.6) together, and the step row
        stands in signoff/pending with its best figure.
@@ -395,7 +395,7 @@ breaks.
        picks code 6, and ff at 1.89 V and 0 C with the capacitors high read 2.32 mV/fF, 3% above the
        function rows' floor.
      - moderate
-     - The nominal codes are the codes that the trim sets at tt (gain 6, offset 6), so the untrimmed channel
+     - The nominal codes are the codes that the trim sets at tt (gain 6, offset 5), so the untrimmed channel
        reads about 3.0 mV/fF at tt.
      - channel bench rows function_typical and function (signoff run).
    * - V4
@@ -413,3 +413,9 @@ breaks.
      - The layout is a file target of its Magic script and the benches' extraction a file target of the
        layout, and every target that simulates depends on them.
      - ``make trim`` and ``make test`` on a fresh clone with an empty HOME.
+   * - V6
+     - The results came from an earlier design, three rows claimed more than their runs, and the nominal
+       codes and vpre's source were wrong.
+     - minor
+     - Tables rewritten from the signoff run, rows qualified, codes and vpre corrected.
+     - ``make results``.

@@ -193,21 +193,23 @@ Results
 -------
 
 Figures of the model bench in the signoff run of continuous integration (``signoff run
-signoff/errcap.toml``), with the wall time of each run while signoff kept 8 cores busy.
+signoff/errcap.toml`` in ``.ci/run`` on a clean clone), with the span of each run's folder while signoff
+kept 8 cores busy.
 
 ======  ====  ======  ==============  ==============  =================  =============  ======  =======  ========
 corner  gain  offset  sens_mv_per_ff  model end       transistor end     sens_err_pct   inl     start_v  time
         code  code    (model, 5 pt)   point (mV/fF)   point (mV/fF)                     (% FS)  (V)      (min)
 ======  ====  ======  ==============  ==============  =================  =============  ======  =======  ========
-tt      6     7       2.9836          2.9844          2.9837             0.023          0.607   0.2824   4.0
-slow    2     5       3.0144          3.0153          3.0578             1.391          0.596   0.2707   5.4
-fast    11    9       2.9846          2.9855          2.9707             0.498          0.628   0.2969   5.0
+tt      6     6       3.0139          3.0122          3.0010             0.373          0.561   0.2954   4.5
+slow    2     5       3.0044          3.0031          3.0357             1.075          0.568   0.2740   5.8
+fast    11    9       3.0395          3.0323          2.9959             1.216          0.416   0.2924   6.3
 ======  ====  ======  ==============  ==============  =================  =============  ======  =======  ========
 
 The row model_agreement is met at the three corners and model_sensitivity at tt. The slice is fitted at
-gain code 8. The slow corner trims furthest from it, to code 2 where the transistor trim chooses code 3,
-and shows the largest error, with the model 1.4 % below the transistors, which leaves 0.6 % of the 2 %
-row.
+the nominal codes (gain 6, offset 5). The model's trim chooses the transistor trim's gain code at every
+corner, and offset code 6 against 5 at tt and 9 against 7 at fast, where its held start level at code 5
+reads 0.335 V against the transistors' 0.315 V. The largest error, 1.216 % at fast, leaves 0.78 % of the
+2 % row.
 
 Two earlier versions of the slice were run. With rows 0 and 31 drawn and the measured read after a
 single read of the previous row, sens_err_pct was 0.022 % at tt, but the model's reference reads
@@ -216,17 +218,17 @@ added and the part of the idle pixels to the supply on vdd, sens_err_pct was 1.7
 at fast, and the slice took twice as long.
 
 The model's start level is that of a settled follower, and it is not judged. Against the transistors'
-signal hold just before the edge in the bench's two tester reads it reads 3 to 8 mV low at tt, about
-40 mV low at slow and about 20 mV high at fast. Part of it is known: in the transistors the signal hold,
+signal hold just before the edge in the bench's two tester reads it reads about 7 mV high at tt, 14 to
+21 mV low at slow and 24 to 28 mV high at fast. Part of it is known: in the transistors the signal hold,
 when its switch closes at 70 ns, shares the charge of the previous read with the follower's filter
 capacitor, and at the edge the hold still carries some of it. The rest was not traced. The reading is not
 affected by the first part, because the hold settles long before the signal sample.
 
-The reference rows share one fit, from a read of row 31, and their charges are taken in proportion to
-the reference capacitor, so row 30 (25 fF) reads 6 to 7 mV below the transistors at tt. At tt the model's
-reference slope is 2.4 % above the transistor trim's at gain code 8 and 1.2 % above at code 6, and both
-trims choose code 6. A difference of this size can move the model's gain code by one step from the
-transistor trim's. The comparison is made at the model's codes, so it does not enter sens_err_pct.
+The reference rows share one fit, from a read of row 31, and their charges are taken in proportion to the
+reference capacitor, so row 30 (25 fF) reads 6 to 7 mV below the transistors at tt. At tt the model's
+reference slope at code 6 is 0.75 % below the transistor trim's, and both trims choose code 6. A
+difference of this size can move the model's gain code by one step from the transistor trim's. The
+comparison is made at the model's codes, so it does not enter sens_err_pct.
 
 Code tables and column scan
 ---------------------------

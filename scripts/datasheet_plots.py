@@ -4,8 +4,8 @@
 usage: datasheet_plots.py [RUN]
 
 RUN is the folder of a `signoff run signoff/errcap.toml` (default build/signoff/errcap). The trim codes
-at the crossings and over the mismatch samples come from the folders of `make crossings` and
-`make mismatch` under build/. Every plot names the runs it was drawn from.
+at the crossings come from the record that `make crossings` writes, and those of the mismatch samples
+from the run's mismatch and offset benches. Every plot names the runs it was drawn from.
 """
 import re
 import sys
@@ -103,39 +103,55 @@ def settling_plot(run):
     save(figure, "datasheet_settling.png", "channel bench of signoff run signoff/errcap.toml")
 
 
+def crossing_codes():
+    """Trim codes at the crossings, from the record that `make crossings` writes."""
+    record = ROOT / "doc" / "crossings.rst"
+    section = re.search(r"^trim\n-+\n(.*?)(?=^\w+\n-+\n|\Z)", record.read_text(), re.M | re.S)
+    if not section:
+        raise PlotError(f"{record.relative_to(ROOT)}: no trim section")
+    codes = {}
+    for crossing, figure, value in re.findall(r"^(\w+) +(gain_code|offset_code) +(\S+)", section.group(1), re.M):
+        codes.setdefault(crossing, {})[figure] = float(value)
+    missing = [crossing for crossing in CROSSINGS if len(codes.get(crossing, {})) != 2]
+    if missing:
+        raise PlotError(f"{record.relative_to(ROOT)}: no trim codes for {', '.join(missing)}")
+    return [(crossing, codes[crossing]["gain_code"], codes[crossing]["offset_code"]) for crossing in CROSSINGS]
+
+
+def sample_codes(run, bench, figure):
+    logs = sorted((run / "spec" / bench).glob("tt_sample_*/command.log"))
+    if not logs:
+        raise PlotError(f"{run / 'spec' / bench}: no mismatch samples")
+    return [figures(log)[figure] for log in logs]
+
+
 def trim_codes_plot(run):
     cases = []
     for corner in CORNERS:
         values = figures(bench_folder(run, "trim", corner) / "command.log")
         cases.append((corner, values["gain_code"], values["offset_code"]))
-    crossings = ROOT / "build" / "review"
-    for crossing in CROSSINGS:
-        log = crossings / f"crossings.trim.{crossing}" / "spec" / "trim" / crossing / "command.log"
-        values = figures(log) if log.exists() else {}
-        if "gain_code" in values:
-            cases.append((crossing, values["gain_code"], values["offset_code"]))
-    mismatch = sorted((ROOT / "build" / "mismatch" / "spec" / "mismatch").glob("tt_sample_*/command.log"))
-    gains = [figures(log).get("gain_code") for log in mismatch]
-    gains = [gain for gain in gains if gain is not None]
+    cases += crossing_codes()
+    gains = sample_codes(run, "mismatch", "gain_code")
+    offsets = sample_codes(run, "offset", "offset_code")
 
     figure, axes = plt.subplots(figsize=SIZE)
     positions = np.arange(len(cases))
     axes.bar(positions - 0.2, [gain for _, gain, _ in cases], width=0.4, label="gain code")
     axes.bar(positions + 0.2, [offset for _, _, offset in cases], width=0.4, label="offset code")
-    labels = [name for name, _, _ in cases]
-    if gains:
-        spot = len(cases)
-        axes.plot(np.full(len(gains), spot - 0.2), gains, "k_", markersize=12, label="gain code, mismatch")
-        labels.append(f"mismatch ({len(gains)})")
+    spot = len(cases)
+    axes.plot(np.full(len(gains), spot - 0.2), gains, "k_", markersize=12, label="gain code, mismatch")
+    axes.plot(np.full(len(offsets), spot + 0.2), offsets, "r_", markersize=12, label="offset code, mismatch")
+    labels = [name for name, _, _ in cases] + [f"mismatch ({len(gains)}, {len(offsets)})"]
     axes.set_xticks(np.arange(len(labels)))
     axes.set_xticklabels(labels, rotation=30, ha="right", fontsize=7)
-    axes.set_ylim(0, 15.5)
+    axes.set_ylim(0, 19)
+    axes.set_yticks(range(0, 16, 3))
     axes.set_ylabel("code")
     axes.set_title("Trim codes over corners, crossings and mismatch", fontsize=9)
     axes.grid(axis="y", alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=7, ncol=2, loc="upper left")
     save(figure, "datasheet_trim_codes.png",
-         "trim bench of signoff run signoff/errcap.toml; make crossings; make mismatch")
+         "trim, mismatch and offset benches of signoff run signoff/errcap.toml; make crossings")
 
 
 def noise_plot(run):

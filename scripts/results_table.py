@@ -7,11 +7,14 @@ import csv
 import json
 import re
 import sys
+import textwrap
 import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from errcap.tester import NOMINAL_GAIN, NOMINAL_OFFSET  # noqa: E402
 RUN = ROOT / "build" / "signoff" / "errcap"
 VALUES = RUN / "spec" / "values.csv"
 REPORT = RUN / "report.json"
@@ -22,6 +25,7 @@ RST_START = ".. results: written by scripts/results_table.py"
 # benches that run once at no corner; signoff files their figures under tt
 NO_CORNERS = ("seq", "flow")
 RST_END = ".. end of results"
+WIDTH = 105
 
 
 def limits():
@@ -49,6 +53,27 @@ NETLISTS = {
     "model": "model fitted to block runs of the extracted core, against the extracted core",
     "seq": "RTL in Icarus with the model", "flow": "routed sequencer, sky130hd cells",
 }
+
+
+# conditions that a row's bench sets and its figures do not show, given as footnotes
+FOOTNOTES = {
+    "codes": (f"At the nominal codes (gain {NOMINAL_GAIN}, offset {NOMINAL_OFFSET}). The lower gain codes that "
+              "the trim sets at the slow corner settle more slowly."),
+    "read": "The buffer bench's read starts as its precharge ends, 2.5 ns before the sequencer's read.",
+    "levels": "At column levels of in + 0.2 V and in + 0.65 V. The margin is lower between them.",
+}
+ROW_FOOTNOTES = {"settling": "codes", "settling_stretch": "codes", "buffer_settling": "read",
+                 "integrator_phase_margin": "levels"}
+
+
+def footnotes(specs, template, indent):
+    """The footnotes that the table's rows refer to, in their order, each once."""
+    labels = [ROW_FOOTNOTES[name] for name in specs if name in ROW_FOOTNOTES]
+    lines = []
+    for label in dict.fromkeys(labels):
+        lines += textwrap.wrap(FOOTNOTES[label], WIDTH, initial_indent=template.format(label=label),
+                               subsequent_indent=indent)
+    return lines
 
 
 def verdicts():
@@ -104,9 +129,10 @@ def main():
             measured, where = "not measured", ""
         verdict = judged.get(name, "not judged")
         netlist = NETLISTS.get(spec["figure"].split(".")[0], "") if found else ""
-        lines.append(f"| {name} | {spec['figure']} | {bound(spec)} | {measured} | {spec.get('unit', '')} | {where} "
+        label = f"{name}[^{ROW_FOOTNOTES[name]}]" if name in ROW_FOOTNOTES else name
+        lines.append(f"| {label} | {spec['figure']} | {bound(spec)} | {measured} | {spec.get('unit', '')} | {where} "
                      f"| {netlist} | {verdict} |")
-    lines += ["", END]
+    lines += [""] + footnotes(specs, "[^{label}]: ", "    ") + ["", END]
 
     replace_block(ROOT / "README.md", lines, START, END)
     replace_block(ROOT / "doc" / "datasheet.rst", corner_table(specs, values, judged), RST_START, RST_END)
@@ -151,9 +177,10 @@ def corner_table(specs, values, judged):
         rows.append((name, bound(spec), spec.get("unit", ""), *cells, netlist, judged.get(name, "not judged")))
     lines = [START, "", ".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
+        label = f"{row[0]} [#{ROW_FOOTNOTES[row[0]]}]_" if row[0] in ROW_FOOTNOTES else row[0]
+        lines.append(f"   * - {label}")
         lines += [f"     - {cell}".rstrip() for cell in row[1:]]
-    return lines + ["", END]
+    return lines + [""] + footnotes(specs, ".. [#{label}] ", "   ") + ["", END]
 
 
 if __name__ == "__main__":

@@ -40,22 +40,22 @@ sampled kT/C of both holds and of the buffer input's precharge.
 
 | row | figure | limit | measured | unit | where | netlist | signoff verdict |
 |---|---|---|---|---|---|---|---|
-| function_typical | channel.raw_sens_mv_per_ff | at least 2.25, at most 3.75 | 2.79 | mV/fF | tt | extracted core | met |
-| function | channel.raw_sens_mv_per_ff | at least 2.25, at most 3.75 | 2.366 to 3.272 | mV/fF | fast, slow, tt | extracted core | met |
-| sensitivity | trim.sens_mv_per_ff | at least 2.91, at most 3.09 | 2.944 to 2.99 | mV/fF | fast, slow, tt | extracted core | met |
-| sensitivity_mismatch | mismatch.sens_mv_per_ff | at least 2.91, at most 3.09 | 2.977 to 3.002 | mV/fF | tt, 5 mismatch samples | extracted core | met |
-| settling | channel.settle_ns | at most 30 | 16.57 to 26 | ns | fast, slow, tt | extracted core | met |
-| settling_stretch | channel.settle_ns | at most 15 | 16.57 to 26 | ns | fast, slow, tt | extracted core | stretch goal, missed |
-| buffer_settling | buffer.settle_ns | at most 40 | 29.85 to 35.51 | ns | fast, slow, tt | schematic | met |
+| function_typical | channel.raw_sens_mv_per_ff | at least 2.25, at most 3.75 | 2.996 | mV/fF | tt | extracted core | met |
+| function | channel.raw_sens_mv_per_ff | at least 2.25, at most 3.75 | 2.549 to 3.517 | mV/fF | fast, slow, tt | extracted core | met |
+| sensitivity | trim.sens_mv_per_ff | at least 2.91, at most 3.09 | 3.004 to 3.019 | mV/fF | fast, slow, tt | extracted core | met |
+| sensitivity_mismatch | mismatch.sens_mv_per_ff | at least 2.91, at most 3.09 | 3 to 3.021 | mV/fF | tt, 5 mismatch samples | extracted core | met |
+| settling[^codes] | channel.settle_ns | at most 30 | 22.45 to 27.2 | ns | fast, slow, tt | extracted core | met |
+| settling_stretch[^codes] | channel.settle_ns | at most 15 | 22.45 to 27.2 | ns | fast, slow, tt | extracted core | stretch goal, missed |
+| buffer_settling[^read] | buffer.settle_ns | at most 40 | 29.85 to 35.51 | ns | fast, slow, tt | schematic | met |
 | buffer_phase_margin | buffer.pm_deg | at least 55 | 60.88 to 70.34 | deg | fast, slow, tt | schematic | met |
-| linearity | trim.inl_pct_fs | at most 1 | 0.1291 to 0.3807 | % FS | fast, slow, tt | extracted core | met |
-| noise | noise.out_mv_rms | at most 0.6 | 0.5161 to 0.5659 | mV rms | tt temp=27, tt temp=85 | extracted core | met |
-| start_level | trim.start_v | at least 0.25, at most 0.35 | 0.2812 to 0.3065 | V | fast, slow, tt | extracted core | met |
-| start_level_mismatch | offset.start_v | at least 0.25, at most 0.35 | 0.2939 to 0.308 | V | tt, 20 mismatch samples | extracted core | met |
-| supply_current | channel.idd_ua | at most 350 | 315 | uA | tt | extracted core | met |
-| integrator_phase_margin | integrator.pm_deg | at least 55 | 75.96 to 82.13 | deg | fast, slow, tt | row 0 schematic, idle rows extracted | met |
-| integrator_startup | integrator.startup_ns | at most 1000 | 135.5 to 146.5 | ns | fast, slow, tt | row 0 schematic, idle rows extracted | met |
-| model_agreement | model.sens_err_pct | at most 2 | 0.023 to 1.391 | % | fast, slow, tt | model fitted to block runs of the extracted core, against the extracted core | met |
+| linearity | trim.inl_pct_fs | at most 1 | 0.128 to 0.4077 | % FS | fast, slow, tt | extracted core | met |
+| noise | noise.out_mv_rms | at most 0.6 | 0.5059 to 0.5554 | mV rms | tt temp=27, tt temp=85 | extracted core | met |
+| start_level | trim.start_v | at least 0.25, at most 0.35 | 0.2847 to 0.3139 | V | fast, slow, tt | extracted core | met |
+| start_level_mismatch | offset.start_v | at least 0.25, at most 0.35 | 0.2861 to 0.315 | V | tt, 20 mismatch samples | extracted core | met |
+| supply_current | channel.idd_ua | at most 350 | 309.3 | uA | tt | extracted core | met |
+| integrator_phase_margin[^levels] | integrator.pm_deg | at least 55 | 75.91 to 82.12 | deg | fast, slow, tt | row 0 schematic, idle rows extracted | met |
+| integrator_startup | integrator.startup_ns | at most 1000 | 133.6 to 150.9 | ns | fast, slow, tt | row 0 schematic, idle rows extracted | met |
+| model_agreement | model.sens_err_pct | at most 2 | 0.373 to 1.216 | % | fast, slow, tt | model fitted to block runs of the extracted core, against the extracted core | met |
 | logic_bench | seq.failures | at most 0 | 0 |  | tt | RTL in Icarus with the model | met |
 | logic_reset | seq.reset_unknowns | at most 0 | 0 |  | tt | RTL in Icarus with the model | met |
 | flow_routing | flow.route_violations | at most 0 | 0 |  | tt | routed sequencer, sky130hd cells | met |
@@ -63,7 +63,12 @@ sampled kT/C of both holds and of the buffer input's precharge.
 | flow_hold_slow | flow.hold_slack_slow_ns | at least 0 | 0.4266 | ns | tt | routed sequencer, sky130hd cells | met |
 | flow_setup_fast | flow.setup_slack_fast_ns | at least 0 | 1.262 | ns | tt | routed sequencer, sky130hd cells | met |
 | flow_hold_fast | flow.hold_slack_fast_ns | at least 0 | 0.2111 | ns | tt | routed sequencer, sky130hd cells | met |
-| model_sensitivity | model.sens_mv_per_ff | at least 2.91, at most 3.09 | 2.984 | mV/fF | tt | model fitted to block runs of the extracted core, against the extracted core | met |
+| model_sensitivity | model.sens_mv_per_ff | at least 2.91, at most 3.09 | 3.014 | mV/fF | tt | model fitted to block runs of the extracted core, against the extracted core | met |
+
+[^codes]: At the nominal codes (gain 6, offset 5). The lower gain codes that the trim sets at the slow
+    corner settle more slowly.
+[^read]: The buffer bench's read starts as its precharge ends, 2.5 ns before the sequencer's read.
+[^levels]: At column levels of in + 0.2 V and in + 0.65 V. The margin is lower between them.
 
 <!-- end of results -->
 
