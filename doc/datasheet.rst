@@ -361,9 +361,9 @@ The trim takes the untrimmed spread of the sensitivity, -15% to +17% about tt ov
 of 0.30 V.
 
 The real-number model (doc/model.rst) trims to the same gain codes as the transistors at the three
-corners, and to offset codes one higher at tt and two higher at fast. Its trimmed sensitivity is 3.014
-(tt), 3.004 (slow) and 3.040 mV/fF (fast), and at the model's codes it agrees with the transistors on the
-end-point sensitivity within 0.373%, 1.075% and 1.216% (model bench of the signoff run).
+corners, and to offset codes one higher at tt and two higher at fast. Its trimmed sensitivity is
+3.004 mV/fF at slow and 3.040 mV/fF at fast (model bench of the signoff run), and its agreement with the
+transistors at its own codes is the row model_agreement of the results.
 
 Curves
 ------

@@ -25,7 +25,6 @@ RST_START = ".. results: written by scripts/results_table.py"
 # benches that run once at no corner; signoff files their figures under tt
 NO_CORNERS = ("seq", "flow")
 RST_END = ".. end of results"
-WIDTH = 105
 
 
 def limits():
@@ -56,6 +55,7 @@ NETLISTS = {
 
 
 # conditions that a row's bench sets and its figures do not show, given as footnotes
+WIDTH = 105
 FOOTNOTES = {
     "codes": (f"At the nominal codes (gain {NOMINAL_GAIN}, offset {NOMINAL_OFFSET}). The lower gain codes that "
               "the trim sets at the slow corner settle more slowly."),
