@@ -11,35 +11,36 @@ run                                                time                       bu
 =================================================  =========================  ==========================
 one tester read at tt: power-up with the previous  87 s CPU                   90 s on one thread for a
 row selected, then the read (410 ns)                                          read
-the same with a full read of the previous row      172 s CPU                  not used
-first (410 ns)
-trim bench, ten to twelve reads                    12 to 18.5 min a corner    own aim of 15 min a corner
-mismatch bench, five samples                       30 min in all              30 min for five samples
-offset bench, twenty samples                       58 min in all              none
-channel bench with the sequencer in d_cosim, two   about 6 min a corner       none
+the same with a full read of the previous row      172 s CPU                  every run but the lone
+first (410 ns)                                                                reads at tt
+trim bench, ten to twelve reads                    10.2 to 13.4 min a corner  own aim of 15 min a corner
+mismatch bench, five samples                       22.4 min in all            30 min for five samples
+offset bench, twenty samples                       28.0 min in all            none
+channel bench with the sequencer in d_cosim, two   about 3.9 min a corner     none
 runs of 420 ns
-model bench: block runs, the model's trim and      about 4.7 min a corner     own aim of about 5 min a
+model bench: block runs, the model's trim and      3.4 to 4.9 min a corner    own aim of about 5 min a
 sweep, two tester reads                                                       corner
-flow bench, the sequencer through OpenROAD         2 min                      none
-planted faults of errcap.toml                      231 s                      none
-whole CI run (``.ci/run``), 8 cores                29.1 and 36.8 min (180     30 min on 8 cores, 120 min
-                                                   and 233 min of user CPU)   on 2 cores
+flow bench, the sequencer through OpenROAD         2.7 min                    none
+planted faults of errcap.toml                      196 s                      none
+whole CI run (``.ci/run``), 8 cores                22.4 and 27.4 min (127     30 min on 8 cores, 120 min
+                                                   and 148 min of user CPU)   of CPU in all
 =================================================  =========================  ==========================
 
-Two CI runs of the same tree on clean clones, one after the other on the same machine, took 29.1 and
-36.8 minutes and printed the same figures; the user CPU time itself rose from 180 to 233 minutes, so the
-machine ran slower in the second. The 30-minute budget is therefore not held with margin, and the
-benches must be shortened. The offset bench is the largest single item: each of its twenty samples
-trims the offset with three or four reads.
+Two CI runs of the same design on clean clones, one after the other on the same machine, took 27.4 and
+22.4 minutes on 8 cores, with 148 and 127 minutes of user CPU and 2.3 to 2.9 minutes of system time, and
+printed the same figures. The wall time holds the 30 minutes, but the CPU time exceeds the 120 minutes in
+all that a 2-core machine needs, so the benches must still be shortened (ci_time in signoff/pending). The
+trim bench (35 minutes over the three corners) and the offset bench (28 minutes, three or four reads for
+each of twenty samples) are the largest items.
 
 The extracted core roughly doubled the time of a read against the schematic core, because every pixel
 brings about 560 coupling capacitors and 69 transistors (the extraction splits multi-finger devices);
 device evaluation takes about two thirds of a read. The benches were shortened to keep CI within its
-budget: the two reference pixels are read in one run, one after the other as in a scan, and the
-untrimmed start level is interpolated from the offset trim's reads at codes 0 and 6 instead of being
-read on its own. A full read of the previous row before the measured one, which would make every tester
-read follow a read as in a scan, doubles a read's time and moved the trimmed reference slope by only
-0.27% at tt, so it is not made (doc/notes/reference-scan-first-read.md).
+budget: the two reference pixels and the sensing row's held read are one scan, and the untrimmed start
+level is the offset trim's own read at the nominal code. The read of the previous row before the first
+measured one doubles the time of a lone read, and is made because the bias filters settle slowly at ss
+(doc/notes/warm-up-reads.md); the lone reads of row 0 at tt keep the previous row selected for a quiet
+100 ns instead.
 
 The speed of a read comes from starting each transient from power-up (uic) instead of an operating
 point, from a print step of 0.5 ns that does not bound the time step, from the KLU solver in the
